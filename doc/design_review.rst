@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before circuits existed, by reading it against the specification and working failing
 cases through it by hand. The first round gave R1 to R10, the second round cases S1 to S3. Each case that held is
 kept below with its severity, the fix, and the test or run that covers it. Status and figures are in the project's
-review table (``docs/review.md``).
+review table (``doc/review.md``).
 
 .. list-table::
    :header-rows: 1

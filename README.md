@@ -77,7 +77,7 @@ offset run took 5.5 to 7.5 min in that run, and about 3 min alone at tt (`signof
 
 Seven of the nine conversions of the CI run, and both conversions at +-0.79 V (`make conv-ends`), stopped with
 ngspice's "timestep too small", at clock edges or 0.7 us into PH2, after 19 to 113 cycles. The two that finished read
-39.7 ppm and 4.6 ppm. The causes found so far, and what was tried, are in `docs/failures.md`; until the conversion
+39.7 ppm and 4.6 ppm. The causes found so far, and what was tried, are in `doc/failures.md`; until the conversion
 runs through at every corner, conv_error_typical, conv_error and power stay pending.
 
 ## Repository
@@ -91,7 +91,7 @@ runs through at every corner, conv_error_typical, conv_error and power stay pend
 | `gmid/` | sg13_lv sweeps into gm/ID tables, and the table points that the devices cite |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | tests of the project's own measurements, their cases, and the planted faults |
-| `docs/`, `doc/` | review table and design failures; the design review |
+| `doc/` | design review, review table and design failures |
 
 ## Departures from the plan
 
