@@ -42,4 +42,5 @@ XCw_ph2 ph2 VSS cparasitic c=60f
 XCw_ph2b ph2b VSS cparasitic c=60f
 XCw_ph2e ph2e VSS cparasitic c=40f
 XCw_strobe strobe VSS cparasitic c=10f
+XCw_q Q VSS cparasitic c=10f
 .ends mocza
