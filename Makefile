@@ -11,7 +11,7 @@ VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl lint test conv conv-ends check signoff clean
+.PHONY: all setup gmid rtl lint test conv conv-ends conv-tight check signoff clean
 
 all: gmid rtl
 
@@ -48,6 +48,13 @@ conv: setup rtl
 # RECORDS OUTSIDE CI: R5'S CONVERSIONS AT +-0.79 V, AT TT
 conv-ends: setup rtl
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=-0.9875,0.9875 -j 2 --out build/signoff/conv-ends
+
+# RECORD OUTSIDE CI: ONE CONVERSION AT THE CI DECK'S STEP CONTROL AND AT A TIGHTER ONE, WHICH MUST AGREE
+conv-tight: setup rtl
+	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-ci & \
+	CONV_TOLERANCE=tight $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-tight & \
+	wait
+	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight
 
 # EVERYTHING CI RUNS
 check: setup all test signoff

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -23,22 +24,31 @@ OUTPUTS = ([f"d_sel{i}" for i in range(63, -1, -1)]
            + [f"d_k{i}" for i in range(5, -1, -1)] + ["d_half", "d_fbit", "d_fvalid", "d_done"])
 DRIVEN = [f"sel{i}" for i in range(63, -1, -1)] + ["hs", "hi", "chop", "rst1", "rst2"]
 WATCHED = ["d_ph1", "d_q", "d_fvalid", "d_fbit", "d_half", "d_chop", "d_done"] + [f"d_k{i}" for i in range(5, -1, -1)]
+# The conversion's step control, and a tighter one that every decision must survive (make conv-tight).
+TOLERANCES = {
+    "ci": {"chgtol": "1e-14", "trtol": "7"},
+    "tight": {"chgtol": "1e-15", "trtol": "1"},
+}
+DECISION_MV = 2.0                               # adder input that a decision must get right
+HOLD_DELAY = 50e-9                              # Q settled this long after each strobe
+HOLD_MARGIN = 0.1                               # of the supply, from either rail
 
 
-def deck(header, netlist, vin, cycles, vvp):
+def deck(header, netlist, vin, cycles, vvp, tolerance="ci"):
     """The conversion deck. Times follow the clock: CLK starts high (PH1) and the logic leaves reset after two cycles."""
     stop = (RESET_CYCLES + 8 + cycles + 0.5 + 0.1) * PERIOD
     start = RESET_CYCLES * PERIOD
     pins = " ".join(DRIVEN[:64])
+    step = TOLERANCES[tolerance]
     return f"""* Mocza transistor conversion
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/spice/mocza.spice"
 .param vin={vin:.9g}
 .param period={PERIOD:.9g}
-* Looser than the kit default for speed (a charge tolerance of 1e-12 or more misjudged coarse decisions); gmin of
-* 10 pS keeps the nodes that float in one phase from stalling the step at clock edges.
-.options klu reltol=1e-3 method=gear chgtol=1e-13 gmin=1e-11
+* Trapezoidal integration: gear-2 lost its step on the kit gates' edges ("timestep too small", doc/failures.md).
+* gmin of 10 pS keeps the nodes that float in one phase from stalling the step at clock edges.
+.options klu reltol=1e-3 method=trap chgtol={step['chgtol']} gmin=1e-11
 
 * SUPPLY AND BENCH REFERENCES, EACH DECOUPLED AT THE PIN
 Vdd vdd 0 {{vdd}}
@@ -76,9 +86,12 @@ Abridge_out [{" ".join("d_" + name for name in DRIVEN)}] [{" ".join(DRIVEN)}] br
 .control
 * ngspice lowers trtol to 1 for any XSPICE device; here they are only bridges and the logic, which hold no analog
 * state, so the analog circuit keeps ngspice's default of 7 (half the time points of a conversion)
-set xtrtol=7
+set xtrtol={step['trtol']}
 save i(Vdd) i(Vrefp) i(Vrefn) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcm)
++ v(xdut.addp) v(xdut.addn) v(xdut.strobe) v(q)
 tran 100n {stop:.9g} 0 1u
+rusage all
+wrdata decisions.txt v(xdut.addp)-v(xdut.addn) v(xdut.strobe) v(q)
 meas tran supply_a avg i(Vdd) from={start:.9g} to={stop:.9g}
 meas tran refp_a avg i(Vrefp) from={start:.9g} to={stop:.9g}
 meas tran refn_a avg i(Vrefn) from={start:.9g} to={stop:.9g}
@@ -141,6 +154,70 @@ def record(rows, fine=FINE):
     return {"k": coarse, "half": half, "chop": chop, "bits": bits}
 
 
+def read_waves(text):
+    """Columns of wrdata's table: time, adder input, STROBE and Q, each vector with its own time column."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 6:
+            raise ValueError(f"a waveform line has {len(words)} columns, not 6: {line.strip()}")
+        time, adder, _, strobe, _, q = (float(word) for word in words)
+        rows.append((time, adder, strobe, q))
+    if len(rows) < 2:
+        raise ValueError("the waveform table holds no samples")
+    return rows
+
+
+def strobes(waves, vdd):
+    """Times at which STROBE rises through half the supply."""
+    times = []
+    for (t0, _, s0, _), (t1, _, s1, _) in zip(waves, waves[1:]):
+        if s0 < vdd / 2 <= s1:
+            times.append(t0 + (t1 - t0) * (vdd / 2 - s0) / (s1 - s0))
+    return times
+
+
+def registered(rows, after):
+    """Q as the control's registers take it: its level at the first falling edge of PH1 after a time."""
+    previous = None
+    for time, values in rows:
+        if previous is not None and time > after and previous["d_ph1"] == 1 and values["d_ph1"] == 0:
+            return previous["d_q"]
+        previous = values
+    return None
+
+
+def decisions(waves, rows, vdd):
+    """Strobes decided against an adder input over DECISION_MV, and strobes after which Q leaves the rails."""
+    times = strobes(waves, vdd)
+    if len(times) < 2:
+        raise ValueError(f"the waveforms hold {len(times)} strobes")
+    wrong, unheld, judged = 0, 0, 0
+    for start, end in zip(times, times[1:] + [waves[-1][0]]):
+        before = [adder for time, adder, _, _ in waves if time < start]
+        taken = registered(rows, start)
+        if before and taken is not None and abs(before[-1]) * 1e3 > DECISION_MV:
+            judged += 1
+            wrong += int((before[-1] > 0) != bool(taken))
+        held = [q for time, _, _, q in waves if start + HOLD_DELAY <= time <= end]
+        unheld += int(any(HOLD_MARGIN * vdd < q < (1 - HOLD_MARGIN) * vdd for q in held))
+    return {"strobes": len(times), "judged": judged, "wrong": wrong, "unheld": unheld}
+
+
+def solver(text):
+    """Time points and Newton iterations from rusage."""
+    found = {}
+    for name, pattern in [("accepted", r"Accepted timepoints\s*=\s*(\d+)"), ("rejected", r"Rejected timepoints\s*=\s*(\d+)"),
+                          ("iterations", r"Transient iterations\s*=\s*(\d+)")]:
+        match = re.search(pattern, text)
+        if not match:
+            raise ValueError(f"ngspice printed no {name} count")
+        found[name] = int(match.group(1))
+    return found
+
+
 def measures(text):
     found = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)", text))
     wanted = ["supply_a", "refp_a", "refn_a", "int1_cm_max", "int1_cm_min", "int1_cm_end",
@@ -159,6 +236,9 @@ def main():
     except (KeyError, ValueError) as error:
         sys.exit(f"conv: the signoff environment is incomplete: {error}")
     vin = fraction * 0.8
+    tolerance = environment.get("CONV_TOLERANCE", "ci")
+    if tolerance not in TOLERANCES:
+        sys.exit(f"conv: CONV_TOLERANCE is {tolerance}, not one of {', '.join(TOLERANCES)}")
     vvp = ROOT / "build" / "rtl" / f"mocza_ctrl_n{FINE}.vvp"
     built = subprocess.run(["make", "-s", "-C", str(ROOT), str(vvp.relative_to(ROOT))], capture_output=True, text=True)
     if built.returncode:
@@ -166,11 +246,13 @@ def main():
     link = folder / "control.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    (folder / "conv.sp").write_text(deck(header, netlist, vin, FINE, link.name))
+    (folder / "conv.sp").write_text(deck(header, netlist, vin, FINE, link.name, tolerance))
 
-    began = time.monotonic()
+    began, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "conv.sp"], cwd=folder, capture_output=True, text=True)
     minutes = (time.monotonic() - began) / 60
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (ended.ru_utime + ended.ru_stime - used.ru_utime - used.ru_stime) / 60
     (folder / "conv.log").write_text(done.stdout + done.stderr)
     lines = (done.stdout + done.stderr).splitlines()
     # The Icarus shim reports when ngspice rejects a time point that the logic had already passed; the logic
@@ -182,7 +264,10 @@ def main():
         sys.exit(f"conv: ngspice failed ({done.returncode}): {'; '.join(errors[:3]) or 'see conv.log'}")
     try:
         values = measures(done.stdout)
-        conversion = record(parse_events((folder / "events.txt").read_text()))
+        rows = parse_events((folder / "events.txt").read_text())
+        conversion = record(rows)
+        checked = decisions(read_waves((folder / "decisions.txt").read_text()), rows, vdd)
+        steps = solver(done.stdout)
         estimate = decimate.convert(conversion, DECIMATION, span)
         library = logic_power.read_liberty(logic_power.LIBERTY.read_text())
         logic_watts = logic_power.bound(logic_power.synthesise(logic_power.LIBERTY, folder), library, vdd)
@@ -204,8 +289,19 @@ def main():
     print(f"int1_cm_end_mv = {values['int1_cm_end'] * 1e3:.2f}")
     print(f"int1_swing_mv = {max(abs(values['int1_diff_max']), abs(values['int1_diff_min'])) * 1e3:.2f}")
     print(f"int2_swing_mv = {max(abs(values['int2_diff_max']), abs(values['int2_diff_min'])) * 1e3:.2f}")
+    print(f"strobes = {checked['strobes']}")
+    print(f"decisions_judged = {checked['judged']}")
+    print(f"wrong_decisions = {checked['wrong']}")
+    print(f"q_hold_errors = {checked['unheld']}")
+    print(f"accepted_points = {steps['accepted']}")
+    print(f"rejected_points = {steps['rejected']}")
+    print(f"newton_iterations = {steps['iterations']}")
     print(f"cosim_time_reversals = {reversals}")
     print(f"sim_minutes = {minutes:.2f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    (folder / "record.txt").write_text(
+        f"tolerance {tolerance}\nk {conversion['k']}\nhalf {conversion['half']}\nchop {conversion['chop']}\n"
+        f"bits {''.join(map(str, conversion['bits']))}\n")
 
 
 if __name__ == "__main__":
