@@ -7,13 +7,15 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 RTL := rtl/mocza_ctrl.sv rtl/mocza_ctrl_cosim.sv
+# the layout needs the klayout module, which the EDA Python has
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl lint test conv conv-ends check signoff clean
+.PHONY: all setup gmid rtl layout lint test conv conv-ends check signoff clean
 
-all: gmid rtl
+all: gmid rtl layout
 
 # SET-UP
 setup:
@@ -33,6 +35,13 @@ rtl: build/rtl/mocza_ctrl_n128.vvp build/rtl/mocza_ctrl_n2048.vvp
 build/rtl/mocza_ctrl_n%.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s mocza_ctrl_cosim -P mocza_ctrl_cosim.NFINE=$* $(RTL)
+
+# LAYOUT OF INT1
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.py spice/int1.spice
+	@$(LAYOUT_PYTHON) -c "import gdstk, klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet -r requirements.txt
+	$(LAYOUT_PYTHON) layout/int1.py $@
 
 lint:
 	verilator --lint-only -Wall --top-module mocza_ctrl_cosim $(RTL)

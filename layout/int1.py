@@ -1,0 +1,534 @@
+"""Layout of int1 with its bias, switches, phase buffers and capacitors, drawn from spice/int1.spice."""
+
+import math
+import os
+import re
+import sys
+import tempfile
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+NETLIST = ROOT / "spice" / "int1.spice"
+KIT_CELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+# LAYERS (layer, datatype)
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
+METAL4_PIN, METAL4_TEXT = (50, 2), (50, 25)
+
+# RULES USED
+VIA = 0.19          # Via1 to Via4
+PAD = 0.31          # Metal1 pad around a contact or Via1, above the minimum area
+STUB = 0.2          # Metal2 stubs
+TRACK = 0.3         # Metal3 tracks and Metal4 trunks
+PITCH = 0.6         # track and trunk pitch
+GAP = 0.3           # between the diffusions of neighbouring devices
+TM2_PITCH = 4.0     # TopMetal2 tracks: 2 um wide, 2 um apart
+CAP_GAP = 1.0       # between the Metal5 plates of neighbouring capacitors
+GRID = 0.005
+
+
+def snap(x):
+    return round(round(x / GRID) * GRID, 3)
+
+
+# NETLIST
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+.\d]+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    return float(match[1]) * scale.get(match[2], 1)
+
+
+def read_netlist(path):
+    """Instances of .subckt int1: name, nodes, model and sizes in um."""
+    devices, inside = [], False
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if line.lower().startswith(".subckt int1"):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif inside and line[:1].upper() == "X":
+            words = line.split()
+            nodes = [word for word in words[1:] if "=" not in word]
+            sizes = {key.lower(): value(text) for key, text in (word.split("=") for word in words if "=" in word)}
+            devices.append({"name": words[0], "nodes": nodes[:-1], "model": nodes[-1],
+                            **{key: size * 1e6 for key, size in sizes.items() if key in ("w", "l")},
+                            "ng": int(sizes.get("ng", 1)), "m": int(sizes.get("m", 1))})
+    if not devices:
+        sys.exit(f"{path}: no instances in .subckt int1")
+    return {device["name"]: device for device in devices}
+
+
+# KIT PCELLS
+
+def kit_pcells(requests):
+    """Generate each PCell variant with the kit's library, one at a time, and return them as gdstk cells."""
+    klayout_python = PDK / "libs.tech" / "klayout" / "python"
+    sys.path[:0] = [str(klayout_python), str(klayout_python / "pycell4klayout-api" / "source" / "python")]
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    source = pya.Layout()
+    source.technology_name = "sg13g2"
+    target = pya.Layout()
+    target.dbu = source.dbu
+    for name, (pcell, parameters) in sorted(requests.items()):
+        variant = source.create_cell(pcell, "SG13_dev", parameters)
+        if variant is None:
+            sys.exit(f"PCell {pcell} {parameters} was not generated")
+        target.create_cell(name).copy_tree(variant)
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "pcells.gds"
+        target.write(str(path))
+        library = gdstk.read_gds(str(path))
+    cells = {cell.name: cell for cell in library.cells if cell.name in requests}
+    for cell in cells.values():
+        cell.flatten()
+    return cells
+
+
+def mos_key(model, width, length, fingers):
+    kind = "pmos" if "pmos" in model else "nmos"
+    return f"{kind}_w{width:.3f}_l{length:.3f}_ng{fingers}".replace(".", "p"), kind
+
+
+def shapes(cell, layer):
+    """Bounding boxes of the merged shapes of a layer, left to right."""
+    polygons = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    merged = gdstk.boolean(polygons, [], "or")
+    return sorted((polygon.bounding_box() for polygon in merged), key=lambda box: (box[0][0], box[0][1]))
+
+
+class Layout:
+    def __init__(self):
+        self.top = gdstk.Cell("int1")
+        self.cells = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, cell, x, y):
+        self.cells[cell.name] = cell
+        self.top.add(gdstk.Reference(cell, (x, y)))
+
+
+# TRANSISTOR ROWS
+# Each device's sources and drains rise on Metal2 to the tracks above its row, its gate falls on Metal2 to the
+# tracks below. Tracks are Metal3; nets that leave a channel climb to Metal4 trunks at the right.
+
+class Row:
+    def __init__(self, name, kind):
+        self.name, self.kind = name, kind
+        self.items = []      # (cell, x, terminals as (net, x, y, up))
+        self.width = 0.0
+
+    def add(self, cell, width, terminals):
+        self.items.append((cell, self.width, terminals))
+        self.width += width
+
+
+def device_row(name, kind, units, pcells):
+    """units: (pcell name, source net, gate net, drain net). Places them left to right with a tap strip on top."""
+    row = Row(name, kind)
+    row.width = 1.2
+    for pcell, source, gate, drain in units:
+        cell = pcells[pcell]
+        activ = shapes(cell, ACTIV)[0]
+        strips = [box for box in shapes(cell, METAL1)]
+        fingers = [box for box in shapes(cell, GATPOLY)]
+        terminals, metal = [], []
+        top = activ[1][1]
+        for index, strip in enumerate(strips):
+            x = (strip[0][0] + strip[1][0]) / 2
+            metal.append(("strip", strip, x))
+            terminals.append((source if index % 2 == 0 else drain, x, top + 0.205, True))
+        middle = fingers[len(fingers) // 2]
+        gate_x = (middle[0][0] + middle[1][0]) / 2
+        terminals.append((gate, gate_x, -0.48, False))
+        row.add(("mos", cell, strips, fingers, gate_x, activ), activ[1][0] - activ[0][0] + GAP, terminals)
+    row.width += 0.9
+    return row
+
+
+def draw_device_row(layout, row, y, pcells, taps):
+    """Draws the devices of a row with Activ bottom at y, and returns the terminals placed and the row's top."""
+    placed, height = [], 0.0
+    for (_, cell, strips, fingers, gate_x, activ), x, terminals in row.items:
+        layout.place(cell, x - activ[0][0], y)
+        x -= activ[0][0]
+        top = activ[1][1]
+        height = max(height, top)
+        for strip in strips:
+            cx = (strip[0][0] + strip[1][0]) / 2 + x
+            layout.rect(METAL1, strip[0][0] + x, strip[1][1] + y - 0.05, strip[1][0] + x, top + y + 0.36)
+            layout.square(METAL1, cx, top + y + 0.205, PAD)
+            layout.square(VIA1, cx, top + y + 0.205, VIA)
+        # gate: fingers joined by a poly bar below the diffusion, one contact under the middle finger
+        x0 = min(finger[0][0] for finger in fingers) + x
+        x1 = max(finger[1][0] for finger in fingers) + x
+        for finger in fingers:
+            layout.rect(GATPOLY, finger[0][0] + x, y - 0.3, finger[1][0] + x, finger[0][1] + y + 0.01)
+        gx = gate_x + x
+        layout.rect(GATPOLY, min(x0, gx - 0.18), y - 0.66, max(x1, gx + 0.18), y - 0.3)
+        layout.square(CONT, gx, y - 0.48, 0.16)
+        layout.square(METAL1, gx, y - 0.48, PAD)
+        layout.square(VIA1, gx, y - 0.48, VIA)
+        for net, tx, ty, up in terminals:
+            placed.append((net, tx + x, ty + y if up else y - 0.48, up))
+    # tap strip above the pads, tied on its left end
+    tap_y = y + height + 0.36 + (0.7 if row.kind == "pmos" else 0.45)
+    tap = taps[row.kind]
+    layout.place(tap, 0.0, tap_y)
+    tap_height = 1.0 if row.kind == "pmos" else 0.78
+    layout.square(VIA1, 0.5, tap_y + tap_height / 2, VIA)
+    placed.append(("VDD" if row.kind == "pmos" else "VSS", 0.5, tap_y + tap_height / 2, True))
+    if row.kind == "pmos":
+        layout.rect(NWELL, -0.31, y - 0.31, row.width + 0.31, tap_y + tap_height + 0.24)
+    return placed, tap_y + tap_height
+
+
+def kit_row(layout, instances, library, originals, y):
+    """Kit cells abutted on one row; inputs fall to the tracks below, outputs rise, rails leave at the left."""
+    placed, x = [], 0.0
+    pins = {"sg13g2_inv_1": (("Y", True), ("A", False)),
+            "sg13g2_nand2_1": (("Y", True), ("A", False), ("B", False)),
+            "sg13g2_nor2_1": (("Y", True), ("A", False), ("B", False))}
+    for device in instances:
+        cell = library[device["model"]]
+        layout.place(cell, x, y)
+        for (pin, up), net in zip(pins[device["model"]], device["nodes"]):
+            box = cell_pin(originals[device["model"]], pin)
+            px = snap((box[0][0] + box[1][0]) / 2 + x)
+            py = snap((box[0][1] + box[1][1]) / 2 + y)
+            if pin == "Y":
+                py = box[1][1] + y - 0.2
+            layout.square(VIA1, px, py, VIA)
+            placed.append((net, px, py, up))
+        x += cell.bounding_box()[1][0] - 0.24
+    layout.rect(METAL1, -1.2, y - 0.22, 0.0, y + 0.22)
+    layout.rect(METAL1, -1.2, y + 3.56, 0.0, y + 4.0)
+    layout.square(VIA1, -0.7, y, VIA)
+    layout.square(VIA1, -0.7, y + 3.78, VIA)
+    placed += [("VSS", -0.7, y, False), ("VDD", -0.7, y + 3.78, True)]
+    return placed, x
+
+
+def cell_pin(cell, pin):
+    label = next(label for label in cell.labels if label.text == pin)
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == (8, 2):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1:
+                return (x0, y0), (x1, y1)
+    sys.exit(f"{cell.name}: no Metal1 pin under {pin}")
+
+
+def channel(layout, terminals, edge, up, tracks):
+    """Metal2 stubs from terminals to one Metal3 track a net, above (up) or below the row edge."""
+    nets = sorted({net for net, _, _, going in terminals if going == up})
+    ys = {net: edge + (0.7 + PITCH * index if up else -(0.72 + PITCH * index)) for index, net in enumerate(nets)}
+    for net, x, y, going in terminals:
+        if going != up:
+            continue
+        ty = ys[net]
+        layout.rect(METAL2, x - STUB / 2, y - (0.145 if up else -0.145), x + STUB / 2, ty + (0.145 if up else -0.145))
+        layout.square(VIA2, x, ty, VIA)
+        tracks[net, ty].append(x)
+    return edge + (0.7 + PITCH * len(nets) if up else -(0.72 + PITCH * len(nets)))
+
+
+# CAPACITORS
+
+def common_centroid(group, columns=8):
+    """Units of one half on a point-symmetric grid: the inner rows hold the Cc pair, Ci and the Ccm that shares
+    Ci's top plate; the outer two rows the other Ccm and the rest. Every capacitor's units come in mirrored pairs."""
+    counts = {name: count for name, count, _, _ in group}
+    inner_names = [name for name, _, _, _ in group[:4]]
+    outer_name = group[4][0]
+    inner_total = sum(counts[name] for name in inner_names)
+    rows = 2 + inner_total // columns
+    grid = [[None] * columns for _ in range(rows)]
+
+    def pairs(row_range):
+        spots = [(r, c) for r in row_range for c in range(columns)]
+        centre = ((rows - 1) / 2, (columns - 1) / 2)
+        spots.sort(key=lambda spot: (abs(spot[0] - centre[0]) + abs(spot[1] - centre[1]), spot))
+        seen, result = set(), []
+        for r, c in spots:
+            mirror = (rows - 1 - r, columns - 1 - c)
+            if (r, c) not in seen:
+                seen.update({(r, c), mirror})
+                result.append(((r, c), mirror))
+        return result
+
+    capacity = (rows - 2) * columns
+    quota = {name: counts[name] for name in inner_names[:3]}
+    quota[inner_names[3]] = capacity - sum(quota.values())
+    if quota[inner_names[3]] < 0 or quota[inner_names[3]] % 2:
+        sys.exit("the capacitor counts do not fit the common-centroid grid")
+    left = dict(quota)
+    for spot, mirror in pairs(range(1, rows - 1)):
+        name = max(inner_names, key=lambda one: (left[one] / max(quota[one], 1), -inner_names.index(one)))
+        if left[name] <= 0:
+            break
+        grid[spot[0]][spot[1]] = grid[mirror[0]][mirror[1]] = name
+        left[name] -= 2
+    left = {name: counts[name] - quota.get(name, 0) + left.get(name, 0) for name in counts}
+    outer = [outer_name] * left[outer_name] + [name for name in inner_names for _ in range(left[name])]
+    for (spot, mirror), index in zip(pairs([0, rows - 1]), range(0, len(outer), 2)):
+        grid[spot[0]][spot[1]] = grid[mirror[0]][mirror[1]] = outer[index]
+    if any(count for count in left.values() if count < 0) or len(outer) > 2 * columns:
+        sys.exit("the capacitor counts do not fit the common-centroid grid")
+    return grid
+
+
+def cap_rows(layout, caps_by_row, y, pcells, tracks_top, tracks_bottom):
+    """Each row of capacitor units: TopMetal2 tracks over the row for the top plates, Metal3 tracks under it for the
+    bottom plates (Via4 and Via3 under each plate). Returns the top of the rows."""
+    for units in caps_by_row:
+        height = max(pcells[cell].bounding_box()[1][1] - 0.6 for cell, _, _ in units)
+        top_nets = sorted({top for _, top, _ in units})
+        bottom_nets = sorted({bottom for _, _, bottom in units})
+        if len(top_nets) > 3:
+            sys.exit(f"a capacitor row holds {len(top_nets)} top-plate nets: {top_nets}")
+        top_y = {net: y + 1.75 + TM2_PITCH * index for index, net in enumerate(top_nets)}
+        bottom_y = {net: y + 0.9 + PITCH * index for index, net in enumerate(bottom_nets)}
+        x = 0.6
+        for cell, top, bottom in units:
+            side = pcells[cell].bounding_box()[1][0] - 0.6
+            layout.place(pcells[cell], x, y)
+            cx = snap(x + side / 2)
+            layout.square(TOPVIA2, cx, top_y[top], 0.9)
+            tracks_top[top, top_y[top]].append(cx)
+            layout.square(VIA4, cx, bottom_y[bottom], VIA)
+            layout.square(METAL4, cx, bottom_y[bottom], 0.4)
+            layout.square(VIA3, cx, bottom_y[bottom], VIA)
+            tracks_bottom[bottom, bottom_y[bottom]].append(cx)
+            x += side + 1.2 + CAP_GAP
+        y += height + 1.2 + CAP_GAP + 1.2
+    return y
+
+
+# DRAWING
+
+def main():
+    devices = read_netlist(NETLIST)
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "layout" / "int1.gds"
+
+    mos = {name: d for name, d in devices.items() if d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    caps = {name: d for name, d in devices.items() if d["model"] == "cap_cmim"}
+    kit = [d for d in devices.values() if d["model"].startswith("sg13g2_")]
+    # wire loads of the schematic are the extraction's to give
+    loads = {name for name, d in devices.items() if d["model"] == "cparasitic"}
+    unknown = set(devices) - set(mos) - set(caps) - {d["name"] for d in kit} - loads
+    if unknown:
+        sys.exit(f"no drawing for {sorted(unknown)}")
+
+    # MATCHED GROUPS
+    def split(name, parts):
+        d = mos[name]
+        return d["w"] / parts, d["l"]
+
+    def unit_count(name):
+        d = mos[name]
+        return d["ng"] if d["ng"] > 1 else max(2, 2 * round(d["w"] / 8.0))
+
+    matched = {
+        "Mn1": (["XMn1_p", "XMn1_n"], "interleaved"),
+        "Mp1": (["XMp1_p", "XMp1_n"], "interleaved"),
+        "Mn2": (["XMn21_p", "XMn22_p", "XMn21_n", "XMn22_n"], "centroid"),
+        "Mp2": (["XMp21_p", "XMp22_p", "XMp21_n", "XMp22_n"], "centroid"),
+    }
+    requests, units_of = {}, {}
+
+    def request(model, width, length, fingers):
+        key, kind = mos_key(model, width, length, fingers)
+        requests[key] = (kind, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": fingers})
+        return key
+
+    def terminals(name):
+        drain, gate, source, _ = mos[name]["nodes"]
+        return source, gate, drain
+
+    for group, (names, style) in matched.items():
+        count = unit_count(names[0]) if style == "interleaved" else 2
+        for name in names:
+            if unit_count(name) != unit_count(names[0]) or (mos[name]["w"], mos[name]["l"]) != (mos[names[0]]["w"], mos[names[0]]["l"]):
+                sys.exit(f"{name} differs from {names[0]}: its matched group needs equal devices")
+        width, length = split(names[0], count)
+        key = request(mos[names[0]]["model"], width, length, 1)
+        if style == "interleaved":
+            order = [names[index % 2 if (index // 2) % 2 == 0 else 1 - index % 2] for index in range(2 * count)]
+        else:
+            order = names + names[::-1]
+        rail = "VDD" if "pmos" in mos[names[0]]["model"] else "VSS"
+        units_of[group] = [(key, rail, rail, rail)] + [(key, *terminals(name)) for name in order] + [(key, rail, rail, rail)]
+    grouped = {name for names, _ in matched.values() for name in names}
+
+    def single(name):
+        d = mos[name]
+        return (request(d["model"], d["w"], d["l"], d["ng"]), *terminals(name))
+
+    rest = [name for name in mos if name not in grouped]
+    switches_n = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_nmos" and n.startswith("XSw")]
+    switches_p = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_pmos" and n.startswith("XSw")]
+    bias_n = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_nmos" and not n.startswith("XSw")]
+    bias_p = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_pmos" and not n.startswith("XSw")]
+
+    # CAPACITOR UNITS
+    halves = {
+        "p": ["XCc_gp_p", "XCc_gn_p", "XCi_p", "XCcm_pp", "XCcm_pn"],
+        "n": ["XCc_gp_n", "XCc_gn_n", "XCi_n", "XCcm_nn", "XCcm_np"],
+    }
+    cap_groups = {}
+    for half, names in halves.items():
+        area = {name: caps[name]["w"] * caps[name]["l"] for name in names}
+        unit = min(area.values()) / 8
+        group = []
+        for name in names:
+            count = round(area[name] / unit)
+            count += count % 2
+            side = math.sqrt(area[name] / count)
+            side = round(side / 0.005) * 0.005
+            key = f"cmim_{side:.3f}".replace(".", "p")
+            requests[key] = ("cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
+            group.append((name, count, key, caps[name]["nodes"]))
+        cap_groups[half] = group
+    loose_caps = [name for name in caps if not any(name in names for names in halves.values())]
+    for name in loose_caps:
+        key = f"cmim_{caps[name]['w']:.3f}_{caps[name]['l']:.3f}".replace(".", "p")
+        requests[key] = ("cmim", {"w": f"{caps[name]['w']:.3f}u", "l": f"{caps[name]['l']:.3f}u"})
+
+    # ROWS
+    rows = [
+        ("switches_n", "nmos", switches_n),
+        ("bias_n", "nmos", bias_n),
+        ("cascode_n", "nmos", units_of["Mn2"]),
+        ("input_n", "nmos", units_of["Mn1"]),
+        ("input_p", "pmos", units_of["Mp1"]),
+        ("cascode_p", "pmos", units_of["Mp2"]),
+        ("bias_p", "pmos", bias_p),
+        ("switches_p", "pmos", switches_p),
+    ]
+    pcells = kit_pcells(requests)
+    built = [device_row(name, kind, units, pcells) for name, kind, units in rows]
+    # tap strips as long as the longest row; an ntap1 1 um wide keeps its buried layer legal (NBL.a)
+    width = max(row.width for row in built)
+    pcells |= kit_pcells({"ptap_row": ("ptap1", {"w": f"{width:.2f}u", "l": "0.78u"}),
+                          "ntap_row": ("ntap1", {"w": f"{width:.2f}u", "l": "1u"})})
+    taps = {"nmos": pcells["ptap_row"], "pmos": pcells["ntap_row"]}
+    for row in built:
+        row.width = width
+
+    layout = Layout()
+    tracks = defaultdict(list)        # (net, y) -> stub xs on Metal3
+
+    # kit cells
+    library = {cell.name: cell for cell in gdstk.read_gds(str(KIT_CELLS)).cells}
+    kit_cells = {}
+    for device in kit:
+        cell = library[device["model"]].copy(device["model"])
+        cell.remove(*cell.labels)
+        kit_cells[device["model"]] = cell
+    y = 0.0
+    placed, _ = kit_row(layout, kit, kit_cells, library, y)
+    channel(layout, placed, y - 0.22 - 0.3, False, tracks)
+    edge = channel(layout, placed, y + 4.17 + 0.3, True, tracks)
+
+    for row in built:
+        downs = len({net for _, _, terminals in row.items for net, _, _, up in terminals if not up})
+        y = edge + 1.0 + 0.72 + PITCH * downs + 0.8
+        placed, top = draw_device_row(layout, row, y, pcells, taps)
+        channel(layout, placed, y - 0.8, False, tracks)
+        edge = channel(layout, placed, top + 0.2, True, tracks)
+
+    # capacitor arrays: P half, N half, then the decoupling capacitors of the bias
+    tracks_top, tracks_bottom = defaultdict(list), defaultdict(list)
+    y = edge + 4.0
+    for half, group in cap_groups.items():
+        grid = common_centroid(group)
+        info = {name: (key, nodes) for name, _, key, nodes in group}
+        dummy_net = group[2][3][0]   # Ci's top plate, the summing node: dummies are shorted on it
+        dummy_key = group[2][2]
+        columns = len(grid[0]) + 2
+        caps_by_row = [[(dummy_key, dummy_net, dummy_net)] * columns]
+        for line in grid:
+            units = [(dummy_key, dummy_net, dummy_net)]
+            for name in line:
+                if name is None:
+                    units.append((dummy_key, dummy_net, dummy_net))
+                else:
+                    key, (top, bottom) = info[name]
+                    units.append((key, top, bottom))
+            units.append((dummy_key, dummy_net, dummy_net))
+            caps_by_row.append(units)
+        caps_by_row.append([(dummy_key, dummy_net, dummy_net)] * columns)
+        y = cap_rows(layout, caps_by_row, y, pcells, tracks_top, tracks_bottom) + 2.0
+    loose = []
+    for name in loose_caps:
+        key = f"cmim_{caps[name]['w']:.3f}_{caps[name]['l']:.3f}".replace(".", "p")
+        loose.append((key, *caps[name]["nodes"]))
+    y = cap_rows(layout, [loose], y, pcells, tracks_top, tracks_bottom)
+
+    # TRUNKS
+    ports = ["VDD", "VSS", "SUMP", "SUMN", "OUTP", "OUTN", "IBIAS", "VCM", "PH1", "PH1E", "PH2", "PH2E", "RST"]
+    places = defaultdict(set)
+    for net, ty in list(tracks) + list(tracks_top) + list(tracks_bottom):
+        places[net].add(ty)
+    right = layout.top.bounding_box()[1][0]
+    trunk_nets = sorted({net for net, ys in places.items() if len(ys) > 1} | set(ports))
+    band = right + 3.0
+    trunk_x = {net: band + 0.7 * index for index, net in enumerate(trunk_nets)}
+
+    for (net, ty), xs in tracks.items():
+        x1 = trunk_x.get(net, max(xs))
+        layout.rect(METAL3, min(xs) - 0.15, ty - TRACK / 2, x1 + 0.15, ty + TRACK / 2)
+        if net in trunk_x:
+            layout.square(VIA3, x1, ty, VIA)
+    for (net, ty), xs in tracks_bottom.items():
+        x1 = trunk_x.get(net, max(xs))
+        layout.rect(METAL3, min(xs) - 0.25, ty - TRACK / 2, x1 + 0.15, ty + TRACK / 2)
+        if net in trunk_x:
+            layout.square(VIA3, x1, ty, VIA)
+    for (net, ty), xs in tracks_top.items():
+        x1 = trunk_x.get(net, max(xs))
+        layout.rect(TOPMETAL2, min(xs) - 1.0, ty - 1.0, x1 + 1.0, ty + 1.0)
+        if net in trunk_x:
+            # TopMetal2 down to the trunk: TopVia2, TopMetal1, TopVia1, Metal5, Via4
+            layout.square(TOPVIA2, x1, ty, 0.9)
+            layout.square(TOPMETAL1, x1, ty, 1.9)
+            layout.square(TOPVIA1, x1, ty, 0.42)
+            layout.square(METAL5, x1, ty, 0.62)
+            layout.square(VIA4, x1, ty, VIA)
+    for net, x in trunk_x.items():
+        ys = sorted(places.get(net, ()))
+        if not ys:
+            ys = [edge + 1.0, edge + 3.0]
+        y0, y1 = ys[0] - 0.4, max(ys[-1] + 0.4, ys[0] + 1.6)
+        layout.rect(METAL4, x - TRACK / 2, y0, x + TRACK / 2, y1)
+        if net in ports:
+            layout.rect(METAL4_PIN, x - TRACK / 2, y0, x + TRACK / 2, y0 + 1.2)
+            layout.top.add(gdstk.Label(net, (x, y0 + 0.6), layer=METAL4_TEXT[0], texttype=METAL4_TEXT[1]))
+
+    library_out = gdstk.Library("int1", unit=1e-6, precision=1e-9)
+    library_out.add(layout.top, *layout.cells.values())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library_out.write_gds(str(out))
+    (x0, y0), (x1, y1) = layout.top.bounding_box()
+    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(mos)} transistors, {len(caps)} capacitors, {len(kit)} kit cells")
+
+
+if __name__ == "__main__":
+    main()
