@@ -94,8 +94,6 @@ XSw_cmv_n_p cmp ph1_buf VCM VSS sg13_lv_nmos w=0.5u l=0.13u         ; resets the
 XSw_cmv_p_p cmp ph1_b VCM VDD sg13_lv_pmos w=0.5u l=0.13u
 XCcm_pp SUMP cmp cap_cmim w=32.61u l=32.61u                     ; 1.6 pF: 2 x 1.6 pF returns 160 fC a cycle at 50 mV of output common mode
 XCcm_pn SUMN cmp cap_cmim w=32.61u l=32.61u                     ; 1.6 pF, the same charge into the other half
-XCw_sump SUMP VSS cparasitic c=100f                             ; wiring to the DAC
-XCw_outp OUTP VSS cparasitic c=50f                              ; wiring to int2 and the adder
 
 * N HALF
 XMp1_n xp_n gp_n VDD VDD sg13_lv_pmos w=16u l=1u                ; as XMp1_p
@@ -120,6 +118,4 @@ XSw_cmv_n_n cmn ph1_buf VCM VSS sg13_lv_nmos w=0.5u l=0.13u
 XSw_cmv_p_n cmn ph1_b VCM VDD sg13_lv_pmos w=0.5u l=0.13u
 XCcm_np SUMP cmn cap_cmim w=32.61u l=32.61u                     ; 1.6 pF
 XCcm_nn SUMN cmn cap_cmim w=32.61u l=32.61u                     ; 1.6 pF
-XCw_sumn SUMN VSS cparasitic c=100f
-XCw_outn OUTN VSS cparasitic c=50f
 .ends int1
