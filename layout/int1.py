@@ -143,7 +143,11 @@ def device_row(name, kind, units, pcells):
     """units: (pcell name, source net, gate net, drain net). Places them left to right with a tap strip on top."""
     row = Row(name, kind)
     row.width = 1.2
-    for pcell, source, gate, drain in units:
+    for unit in units:
+        if unit is None:
+            row.width += 2.0
+            continue
+        pcell, source, gate, drain = unit
         cell = pcells[pcell]
         activ = shapes(cell, ACTIV)[0]
         strips = [box for box in shapes(cell, METAL1)]
@@ -235,10 +239,31 @@ def cell_pin(cell, pin):
     sys.exit(f"{cell.name}: no Metal1 pin under {pin}")
 
 
+def rank(net):
+    """0 for the nets that float while int1 integrates (amplifier gates, floating source), 2 for the nets that
+    swing or switch, 1 for the rest. A floating gate that sees the output through a femtofarad loses gain."""
+    if re.fullmatch(r"[gf][pn]_[pn]", net):
+        return 0
+    if re.fullmatch(r"OUT[PN]|cm[pn]|PH1E?|PH2E?|RST|ph\w*|rst\w*|clear\w*|gap\w*|gc[np]2[12]", net):
+        return 2
+    return 1
+
+
+def ordered(nets):
+    """Tracks of a channel: floating nets, quiet nets, switching nets, with a free track between groups."""
+    slots = []
+    for level in (0, 1, 2):
+        group = sorted(net for net in nets if rank(net) == level)
+        if group and slots:
+            slots.append(None)
+        slots += group
+    return slots
+
+
 def channel(layout, terminals, edge, up, tracks):
     """Metal2 stubs from terminals to one Metal3 track a net, above (up) or below the row edge."""
-    nets = sorted({net for net, _, _, going in terminals if going == up})
-    ys = {net: edge + (0.7 + PITCH * index if up else -(0.72 + PITCH * index)) for index, net in enumerate(nets)}
+    nets = ordered({net for net, _, _, going in terminals if going == up})
+    ys = {net: edge + (0.7 + PITCH * index if up else -(0.72 + PITCH * index)) for index, net in enumerate(nets) if net}
     for net, x, y, going in terminals:
         if going != up:
             continue
@@ -251,74 +276,75 @@ def channel(layout, terminals, edge, up, tracks):
 
 # CAPACITORS
 
-def common_centroid(group, columns=8):
-    """Units of one half on a point-symmetric grid: the inner rows hold the Cc pair, Ci and the Ccm that shares
-    Ci's top plate; the outer two rows the other Ccm and the rest. Every capacitor's units come in mirrored pairs."""
-    counts = {name: count for name, count, _, _ in group}
-    inner_names = [name for name, _, _, _ in group[:4]]
-    outer_name = group[4][0]
-    inner_total = sum(counts[name] for name in inner_names)
-    rows = 2 + inner_total // columns
-    grid = [[None] * columns for _ in range(rows)]
+def common_centroid(group):
+    """Units of one half on a point-symmetric grid of columns. Each Cc fills two mirrored columns of its own, so that
+    the TopMetal2 line of an amplifier gate runs over nothing but its own units, and dummy columns keep the gates'
+    plates away from the output's and the common-mode node's bottom plates. Ci and both Ccm share the outer columns
+    in mirrored pairs; the spots left over are dummies."""
+    (gate_p, count_p, _, _), (gate_n, count_n, _, _) = group[:2]
+    mixed = {name: count for name, count, _, _ in group[2:]}
+    if count_p != count_n or count_p % 2:
+        sys.exit("the two Cc of a half need equal, even unit counts")
+    rows = count_p // 2
+    side = -(-sum(mixed.values()) // (2 * rows))
+    kinds = ["mixed"] * side + ["dummy", gate_n, gate_p, "dummy", gate_p, gate_n, "dummy"] + ["mixed"] * side
+    columns = len(kinds)
+    grid = [[kinds[c] if kinds[c] not in ("mixed", "dummy") else None for c in range(columns)] for _ in range(rows)]
 
-    def pairs(row_range):
-        spots = [(r, c) for r in row_range for c in range(columns)]
-        centre = ((rows - 1) / 2, (columns - 1) / 2)
-        spots.sort(key=lambda spot: (abs(spot[0] - centre[0]) + abs(spot[1] - centre[1]), spot))
-        seen, result = set(), []
-        for r, c in spots:
-            mirror = (rows - 1 - r, columns - 1 - c)
-            if (r, c) not in seen:
-                seen.update({(r, c), mirror})
-                result.append(((r, c), mirror))
-        return result
-
-    capacity = (rows - 2) * columns
-    quota = {name: counts[name] for name in inner_names[:3]}
-    quota[inner_names[3]] = capacity - sum(quota.values())
-    if quota[inner_names[3]] < 0 or quota[inner_names[3]] % 2:
-        sys.exit("the capacitor counts do not fit the common-centroid grid")
-    left = dict(quota)
-    for spot, mirror in pairs(range(1, rows - 1)):
-        name = max(inner_names, key=lambda one: (left[one] / max(quota[one], 1), -inner_names.index(one)))
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    spots = sorted(((r, c) for r in range(rows) for c in range(columns) if kinds[c] == "mixed"),
+                   key=lambda spot: (abs(spot[0] - centre[0]) + abs(spot[1] - centre[1]), spot))
+    left, seen = dict(mixed), set()
+    for r, c in spots:
+        mirror = (rows - 1 - r, columns - 1 - c)
+        if (r, c) in seen or (r, c) == mirror:
+            continue
+        seen.update({(r, c), mirror})
+        name = max(mixed, key=lambda one: (left[one] / mixed[one], -list(mixed).index(one)))
         if left[name] <= 0:
             break
-        grid[spot[0]][spot[1]] = grid[mirror[0]][mirror[1]] = name
+        grid[r][c] = grid[mirror[0]][mirror[1]] = name
         left[name] -= 2
-    left = {name: counts[name] - quota.get(name, 0) + left.get(name, 0) for name in counts}
-    outer = [outer_name] * left[outer_name] + [name for name in inner_names for _ in range(left[name])]
-    for (spot, mirror), index in zip(pairs([0, rows - 1]), range(0, len(outer), 2)):
-        grid[spot[0]][spot[1]] = grid[mirror[0]][mirror[1]] = outer[index]
-    if any(count for count in left.values() if count < 0) or len(outer) > 2 * columns:
+    if any(left.values()):
         sys.exit("the capacitor counts do not fit the common-centroid grid")
     return grid
 
 
-def cap_rows(layout, caps_by_row, y, pcells, tracks_top, tracks_bottom):
-    """Each row of capacitor units: TopMetal2 tracks over the row for the top plates, Metal3 tracks under it for the
-    bottom plates (Via4 and Via3 under each plate). Returns the top of the rows."""
-    for units in caps_by_row:
-        height = max(pcells[cell].bounding_box()[1][1] - 0.6 for cell, _, _ in units)
-        top_nets = sorted({top for _, top, _ in units})
-        bottom_nets = sorted({bottom for _, _, bottom in units})
-        if len(top_nets) > 3:
-            sys.exit(f"a capacitor row holds {len(top_nets)} top-plate nets: {top_nets}")
-        top_y = {net: y + 1.75 + TM2_PITCH * index for index, net in enumerate(top_nets)}
-        bottom_y = {net: y + 0.9 + PITCH * index for index, net in enumerate(bottom_nets)}
-        x = 0.6
-        for cell, top, bottom in units:
-            side = pcells[cell].bounding_box()[1][0] - 0.6
-            layout.place(pcells[cell], x, y)
-            cx = snap(x + side / 2)
-            layout.square(TOPVIA2, cx, top_y[top], 0.9)
-            tracks_top[top, top_y[top]].append(cx)
-            layout.square(VIA4, cx, bottom_y[bottom], VIA)
-            layout.square(METAL4, cx, bottom_y[bottom], 0.4)
-            layout.square(VIA3, cx, bottom_y[bottom], VIA)
-            tracks_bottom[bottom, bottom_y[bottom]].append(cx)
-            x += side + 1.2 + CAP_GAP
-        y += height + 1.2 + CAP_GAP + 1.2
-    return y
+def cap_array(layout, columns, y, pcells, channel_top, tracks_bottom):
+    """Columns of capacitor units, bottom to top, as (cell, top net, bottom net). Each top net of a column has a
+    TopMetal2 line over the column, with TopVia2 on its units, which rises to a TopMetal1 line above the array;
+    the bottom plates drop through Via4 and Via3 to Metal3 lines under each row. Returns the array's top."""
+    side = lambda cell: pcells[cell].bounding_box()[1][0] - 0.6
+    rows = max(len(column) for column in columns)
+    heights = [max(side(column[r][0]) for column in columns if r < len(column)) for r in range(rows)]
+    row_y = [y + sum(heights[:r]) + r * (1.2 + CAP_GAP + 1.2) for r in range(rows)]
+    top_of_array = row_y[-1] + heights[-1]
+    top_nets = sorted({top for column in columns for _, top, _ in column})
+    channel_y = {net: top_of_array + 2.8 + TM2_PITCH * index for index, net in enumerate(top_nets)}
+
+    x = 0.6
+    for column in columns:
+        width = max(side(cell) for cell, _, _ in column)
+        nets = sorted({top for _, top, _ in column})
+        if len(nets) > 2:
+            sys.exit(f"a capacitor column holds {len(nets)} top-plate nets: {nets}")
+        line_x = {net: snap(x + (2.5 if index == 0 else width - 2.5)) for index, net in enumerate(nets)}
+        for net, lx in line_x.items():
+            layout.rect(TOPMETAL2, lx - 1.0, row_y[0] + 1.0, lx + 1.0, channel_y[net] + 1.0)
+            layout.square(TOPVIA2, lx, channel_y[net], 0.9)
+            channel_top[net, channel_y[net]].append(lx)
+        for r, (cell, top, bottom) in enumerate(column):
+            layout.place(pcells[cell], x, row_y[r])
+            layout.square(TOPVIA2, line_x[top], row_y[r] + side(cell) / 2, 0.9)
+            bottoms = sorted({b for col in columns if r < len(col) for _, _, b in [col[r]]})
+            by = row_y[r] + 0.9 + PITCH * bottoms.index(bottom)
+            cx = snap(x + side(cell) / 2)
+            layout.square(VIA4, cx, by, VIA)
+            layout.square(METAL4, cx, by, 0.4)
+            layout.square(VIA3, cx, by, VIA)
+            tracks_bottom[bottom, snap(by)].append(cx)
+        x += width + 1.2 + CAP_GAP
+    return max(channel_y.values()) + 1.0
 
 
 # DRAWING
@@ -382,8 +408,14 @@ def main():
         return (request(d["model"], d["w"], d["l"], d["ng"]), *terminals(name))
 
     rest = [name for name in mos if name not in grouped]
-    switches_n = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_nmos" and n.startswith("XSw")]
-    switches_p = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_pmos" and n.startswith("XSw")]
+
+    def switches(model):
+        """The switches on floating nets first, set apart from those on switching nets."""
+        units = [single(n) for n in rest if mos[n]["model"] == model and n.startswith("XSw")]
+        floating = [unit for unit in units if min(map(rank, unit[1:])) == 0]
+        return floating + [None] + [unit for unit in units if unit not in floating]
+
+    switches_n, switches_p = switches("sg13_lv_nmos"), switches("sg13_lv_pmos")
     bias_n = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_nmos" and not n.startswith("XSw")]
     bias_p = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_pmos" and not n.startswith("XSw")]
 
@@ -448,47 +480,42 @@ def main():
     edge = channel(layout, placed, y + 4.17 + 0.3, True, tracks)
 
     for row in built:
-        downs = len({net for _, _, terminals in row.items for net, _, _, up in terminals if not up})
+        downs = len(ordered({net for _, _, terminals in row.items for net, _, _, up in terminals if not up}))
         y = edge + 1.0 + 0.72 + PITCH * downs + 0.8
         placed, top = draw_device_row(layout, row, y, pcells, taps)
         channel(layout, placed, y - 0.8, False, tracks)
         edge = channel(layout, placed, top + 0.2, True, tracks)
 
     # capacitor arrays: P half, N half, then the decoupling capacitors of the bias
-    tracks_top, tracks_bottom = defaultdict(list), defaultdict(list)
+    channel_top, tracks_bottom = defaultdict(list), defaultdict(list)
     y = edge + 4.0
     for half, group in cap_groups.items():
         grid = common_centroid(group)
         info = {name: (key, nodes) for name, _, key, nodes in group}
         dummy_net = group[2][3][0]   # Ci's top plate, the summing node: dummies are shorted on it
-        dummy_key = group[2][2]
-        columns = len(grid[0]) + 2
-        caps_by_row = [[(dummy_key, dummy_net, dummy_net)] * columns]
-        for line in grid:
-            units = [(dummy_key, dummy_net, dummy_net)]
-            for name in line:
-                if name is None:
-                    units.append((dummy_key, dummy_net, dummy_net))
-                else:
-                    key, (top, bottom) = info[name]
-                    units.append((key, top, bottom))
-            units.append((dummy_key, dummy_net, dummy_net))
-            caps_by_row.append(units)
-        caps_by_row.append([(dummy_key, dummy_net, dummy_net)] * columns)
-        y = cap_rows(layout, caps_by_row, y, pcells, tracks_top, tracks_bottom) + 2.0
+        dummy = (group[2][2], dummy_net, dummy_net)
+        columns = [[dummy] * (len(grid) + 2)]
+        for c in range(len(grid[0])):
+            column = [dummy]
+            for line in grid:
+                name = line[c]
+                column.append(dummy if name is None else (info[name][0], *info[name][1]))
+            columns.append(column + [dummy])
+        columns.append([dummy] * (len(grid) + 2))
+        y = cap_array(layout, columns, y, pcells, channel_top, tracks_bottom) + 3.0
     loose = []
     for name in loose_caps:
         key = f"cmim_{caps[name]['w']:.3f}_{caps[name]['l']:.3f}".replace(".", "p")
-        loose.append((key, *caps[name]["nodes"]))
-    y = cap_rows(layout, [loose], y, pcells, tracks_top, tracks_bottom)
+        loose.append([(key, *caps[name]["nodes"])])
+    y = cap_array(layout, loose, y, pcells, channel_top, tracks_bottom)
 
     # TRUNKS
     ports = ["VDD", "VSS", "SUMP", "SUMN", "OUTP", "OUTN", "IBIAS", "VCM", "PH1", "PH1E", "PH2", "PH2E", "RST"]
     places = defaultdict(set)
-    for net, ty in list(tracks) + list(tracks_top) + list(tracks_bottom):
+    for net, ty in list(tracks) + list(channel_top) + list(tracks_bottom):
         places[net].add(ty)
     right = layout.top.bounding_box()[1][0]
-    trunk_nets = sorted({net for net, ys in places.items() if len(ys) > 1} | set(ports))
+    trunk_nets = sorted({net for net, ys in places.items() if len(ys) > 1} | set(ports), key=lambda net: (-rank(net), net))
     band = right + 3.0
     trunk_x = {net: band + 0.7 * index for index, net in enumerate(trunk_nets)}
 
@@ -502,13 +529,11 @@ def main():
         layout.rect(METAL3, min(xs) - 0.25, ty - TRACK / 2, x1 + 0.15, ty + TRACK / 2)
         if net in trunk_x:
             layout.square(VIA3, x1, ty, VIA)
-    for (net, ty), xs in tracks_top.items():
+    for (net, ty), xs in channel_top.items():
         x1 = trunk_x.get(net, max(xs))
-        layout.rect(TOPMETAL2, min(xs) - 1.0, ty - 1.0, x1 + 1.0, ty + 1.0)
+        layout.rect(TOPMETAL1, min(xs) - 1.0, ty - 1.0, x1 + 1.0, ty + 1.0)
         if net in trunk_x:
-            # TopMetal2 down to the trunk: TopVia2, TopMetal1, TopVia1, Metal5, Via4
-            layout.square(TOPVIA2, x1, ty, 0.9)
-            layout.square(TOPMETAL1, x1, ty, 1.9)
+            # TopMetal1 down to the trunk: TopVia1, Metal5, Via4
             layout.square(TOPVIA1, x1, ty, 0.42)
             layout.square(METAL5, x1, ty, 0.62)
             layout.square(VIA4, x1, ty, VIA)
