@@ -3,7 +3,8 @@
 Each entry is a failure met while building Mocza, its cause and its fix. Every figure is from the transistor
 schematics, in the bench or deck the entry names, run once at the corner it gives while the block was designed
 (`signoff sim signoff/mocza.toml BENCH --corner C`, or a deck cut down to a few cycles of the conversion); figures
-that the CI run of 2026-12-20 made say so. None comes from a layout or the model.
+that the CI run of 2026-12-20 made say so. None comes from the model, and only those under "Layout of int1" come
+from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --corner C`).
 
 ## Converter and control
 
@@ -132,3 +133,25 @@ that the CI run of 2026-12-20 made say so. None comes from a layout or the model
   drawing current from the sampling units (about 2 ppm). A small switch a rail now ties it to the half's input in PH1.
 - The switch_settle bench selected every unit, so the second rail of each half was never exercised. It now selects
   odd units, then even units.
+
+## Layout of int1
+
+- **Every port shorted to the substrate.** The first drawing extracted as one net. The kit's PMOS PCell draws each
+  source and drain Metal1 strip as several overlapping rectangles, and the script took each rectangle for a strip of
+  its own, so the Metal2 stubs of sources and drains overlapped. Each layer of a PCell is now merged before its
+  strips, fingers and diffusion are read.
+- **Off-grid vias.** Vias centred on the kit cells' pins (0.4675 um) broke the 5 nm grid and the Via1 and Via2
+  widths (44 off-grid shapes, 3 V1.a and V2.a errors). Every centre is now snapped to the grid.
+- **TopMetal1 too near the top plates.** The first TopMetal1 line above each capacitor array was 1.28 um from the top
+  plates of the last row (TM1.b, 26 errors). The lines start 1.8 um above the array.
+- **Output coupled onto the floating gates.** The first LVS-clean extraction gave 55.2 dB of gain at tt against
+  70.3 dB on the schematic (2026-12-20). While int1 integrates, the gates of Mp1 and Mn1 float on Cc (2 pF), so a
+  capacitance from the output to a gate feeds back like a Miller capacitance: 1 fF on one gate costs about 5 dB. The
+  extraction held 1.67 fF from OUTP to gp_p and 1.08 fF from cmp (which follows OUTP in PH2) to gp_p, almost all of
+  it where the TopMetal2 lines of the gates crossed the bottom-plate rims of Ci and Ccm. Each Cc now fills two
+  mirrored columns of its own, fenced by dummy columns, with TopMetal2 lines that run over its own units only. The
+  tracks and trunks are ordered by how their nets move (floating, quiet, switching) with a free track between
+  groups, the switches on floating nets sit apart from the others, and the switching nets' trunks come first so
+  that their tracks stop short of the gates' trunks. The couplings of any output or common-mode node to a gate fell
+  to 0.06 to 0.21 fF, and the gain to 67.2 dB at tt.
+
