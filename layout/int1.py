@@ -63,6 +63,9 @@ def read_netlist(path):
                             "ng": int(sizes.get("ng", 1)), "m": int(sizes.get("m", 1))})
     if not devices:
         sys.exit(f"{path}: no instances in .subckt int1")
+    for device in devices:
+        if device["m"] != 1:
+            sys.exit(f"{device['name']} has m={device['m']}: draw its copies as instances of their own")
     return {device["name"]: device for device in devices}
 
 
