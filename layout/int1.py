@@ -26,9 +26,11 @@ VIA = 0.19          # Via1 to Via4
 PAD = 0.31          # Metal1 pad around a contact or Via1, above the minimum area
 STUB = 0.2          # Metal2 stubs
 TRACK = 0.3         # Metal3 tracks and Metal4 trunks
-PITCH = 0.6         # track and trunk pitch
+PITCH = 0.6         # track pitch
+TRUNK_PITCH = 1.2   # trunks run the height of the block: wider apart
 GAP = 0.3           # between the diffusions of neighbouring devices
-TM2_PITCH = 4.0     # TopMetal2 tracks: 2 um wide, 2 um apart
+TM1_PITCH = 5.0     # TopMetal1 lines over the arrays: 2 um wide, 3 um apart
+ROW_GAP = 3.0       # between the rows of capacitor plates, for the bottom-plate lines
 CAP_GAP = 1.0       # between the Metal5 plates of neighbouring capacitors
 GRID = 0.005
 
@@ -196,7 +198,7 @@ def draw_device_row(layout, row, y, pcells, taps):
             placed.append((net, tx + x, ty + y if up else y - 0.48, up))
     # tap strip above the pads, tied on its left end
     tap_y = y + height + 0.36 + (0.7 if row.kind == "pmos" else 0.45)
-    tap = taps[row.kind]
+    tap = taps[row.name]
     layout.place(tap, 0.0, tap_y)
     tap_height = 1.0 if row.kind == "pmos" else 0.78
     layout.square(VIA1, 0.5, tap_y + tap_height / 2, VIA)
@@ -280,55 +282,59 @@ def channel(layout, terminals, edge, up, tracks):
 # CAPACITORS
 
 def common_centroid(group):
-    """Units of one half on a point-symmetric grid of columns. Each Cc fills two mirrored columns of its own, so that
-    the TopMetal2 line of an amplifier gate runs over nothing but its own units, and dummy columns keep the gates'
-    plates away from the output's and the common-mode node's bottom plates. Ci and both Ccm share the outer columns
-    in mirrored pairs; the spots left over are dummies."""
-    (gate_p, count_p, _, _), (gate_n, count_n, _, _) = group[:2]
-    mixed = {name: count for name, count, _, _ in group[2:]}
+    """Units of one half on a point-symmetric grid of columns, each column holding one top-plate net (two for the Cc
+    columns, whose units sit over a summing-node line). Each Cc fills two mirrored columns of its own, fenced by
+    dummy columns, so that the TopMetal2 line of an amplifier gate runs over nothing but its own units; Ci and the
+    Ccm on the same summing node share the columns beside them, and the other Ccm the two outer columns, each in
+    mirrored pairs. Returns the grid of names, None for a dummy."""
+    (gate_p, count_p, _, _), (gate_n, count_n, _, _), (ci, count_ci, _, _) = group[:3]
+    (same, count_same, _, _), (other, count_other, _, _) = group[3:]
     if count_p != count_n or count_p % 2:
         sys.exit("the two Cc of a half need equal, even unit counts")
     rows = count_p // 2
-    side = -(-sum(mixed.values()) // (2 * rows))
-    kinds = ["mixed"] * side + ["dummy", gate_n, gate_p, "dummy", gate_p, gate_n, "dummy"] + ["mixed"] * side
+    side = -(-(count_ci + count_same) // (2 * rows))
+    outer = -(-count_other // (2 * rows))
+    kinds = (["far"] * outer + ["own"] * side + ["dummy", gate_n, gate_p, "dummy", gate_p, gate_n, "dummy"]
+             + ["own"] * side + ["far"] * outer)
     columns = len(kinds)
-    grid = [[kinds[c] if kinds[c] not in ("mixed", "dummy") else None for c in range(columns)] for _ in range(rows)]
-
+    grid = [[kinds[c] if kinds[c] in (gate_p, gate_n) else None for c in range(columns)] for _ in range(rows)]
     centre = ((rows - 1) / 2, (columns - 1) / 2)
-    spots = sorted(((r, c) for r in range(rows) for c in range(columns) if kinds[c] == "mixed"),
-                   key=lambda spot: (abs(spot[0] - centre[0]) + abs(spot[1] - centre[1]), spot))
-    left, seen = dict(mixed), set()
-    for r, c in spots:
-        mirror = (rows - 1 - r, columns - 1 - c)
-        if (r, c) in seen or (r, c) == mirror:
-            continue
-        seen.update({(r, c), mirror})
-        name = max(mixed, key=lambda one: (left[one] / mixed[one], -list(mixed).index(one)))
-        if left[name] <= 0:
-            break
-        grid[r][c] = grid[mirror[0]][mirror[1]] = name
-        left[name] -= 2
-    if any(left.values()):
-        sys.exit("the capacitor counts do not fit the common-centroid grid")
+    for kind, counts in (("own", {ci: count_ci, same: count_same}), ("far", {other: count_other})):
+        spots = sorted(((r, c) for r in range(rows) for c in range(columns) if kinds[c] == kind),
+                       key=lambda spot: (abs(spot[0] - centre[0]) + abs(spot[1] - centre[1]), spot))
+        left, seen = dict(counts), set()
+        for r, c in spots:
+            mirror = (rows - 1 - r, columns - 1 - c)
+            if (r, c) in seen:
+                continue
+            seen.update({(r, c), mirror})
+            name = max(counts, key=lambda one: (left[one] / counts[one], -list(counts).index(one)))
+            if left[name] <= 0:
+                break
+            grid[r][c] = grid[mirror[0]][mirror[1]] = name
+            left[name] -= 2
+        if any(left.values()):
+            sys.exit("the capacitor counts do not fit the common-centroid grid")
     return grid
 
 
-def cap_array(layout, columns, y, pcells, channel_top, tracks_bottom):
+def cap_array(layout, columns, y, pcells, channel_top, tracks_bottom, order=None):
     """Columns of capacitor units, bottom to top, as (cell, top net, bottom net). Each top net of a column has a
-    TopMetal2 line over the column, with TopVia2 on its units, which rises to a TopMetal1 line above the array;
-    the bottom plates drop through Via4 and Via3 to Metal3 lines under each row. Returns the array's top."""
+    TopMetal2 line over the column, with TopVia2 on its units, which rises to a TopMetal1 line above the array
+    (in the given order). Each bottom plate reaches down with a Metal5 tab into the gap below its row, where Via4
+    and Via3 take it to a Metal3 line of its net: no line runs under another net's plate. Returns the array's top."""
     side = lambda cell: pcells[cell].bounding_box()[1][0] - 0.6
     rows = max(len(column) for column in columns)
     heights = [max(side(column[r][0]) for column in columns if r < len(column)) for r in range(rows)]
-    row_y = [y + sum(heights[:r]) + r * (1.2 + CAP_GAP + 1.2) for r in range(rows)]
+    row_y = [y + ROW_GAP + sum(heights[:r]) + r * (1.2 + ROW_GAP) for r in range(rows)]
     top_of_array = row_y[-1] + heights[-1]
-    top_nets = sorted({top for column in columns for _, top, _ in column})
-    channel_y = {net: top_of_array + 2.8 + TM2_PITCH * index for index, net in enumerate(top_nets)}
+    top_nets = sorted({top for column in columns for _, top, _ in column}, key=lambda net: (order or []).index(net) if net in (order or []) else net)
+    channel_y = {net: top_of_array + 2.8 + TM1_PITCH * index for index, net in enumerate(top_nets)}
 
     x = 0.6
     for column in columns:
         width = max(side(cell) for cell, _, _ in column)
-        nets = sorted({top for _, top, _ in column})
+        nets = sorted({top for _, top, _ in column}, key=lambda net: top_nets.index(net), reverse=True)
         if len(nets) > 2:
             sys.exit(f"a capacitor column holds {len(nets)} top-plate nets: {nets}")
         line_x = {net: snap(x + (2.5 if index == 0 else width - 2.5)) for index, net in enumerate(nets)}
@@ -336,16 +342,21 @@ def cap_array(layout, columns, y, pcells, channel_top, tracks_bottom):
             layout.rect(TOPMETAL2, lx - 1.0, row_y[0] + 1.0, lx + 1.0, channel_y[net] + 1.0)
             layout.square(TOPVIA2, lx, channel_y[net], 0.9)
             channel_top[net, channel_y[net]].append(lx)
+        if len({bottom for _, _, bottom in column}) == 1 and len(nets) == 2:
+            # one Metal5 plate under a whole Cc column: the gate plates see no bottom-plate line in the row gaps
+            layout.rect(METAL5, x - 0.6, row_y[0] - 0.6, x + width + 0.6, row_y[-1] + heights[-1] + 0.6)
         for r, (cell, top, bottom) in enumerate(column):
             layout.place(pcells[cell], x, row_y[r])
             layout.square(TOPVIA2, line_x[top], row_y[r] + side(cell) / 2, 0.9)
-            bottoms = sorted({b for col in columns if r < len(col) for _, _, b in [col[r]]})
-            by = row_y[r] + 0.9 + PITCH * bottoms.index(bottom)
+            bottoms = ordered({col[r][2] for col in columns if r < len(col)})
+            gap = row_y[r] - 0.6 - ROW_GAP
+            by = snap(gap + 0.9 + PITCH * bottoms.index(bottom))
             cx = snap(x + side(cell) / 2)
+            layout.rect(METAL5, cx - 0.3, by - 0.3, cx + 0.3, row_y[r])
             layout.square(VIA4, cx, by, VIA)
             layout.square(METAL4, cx, by, 0.4)
             layout.square(VIA3, cx, by, VIA)
-            tracks_bottom[bottom, snap(by)].append(cx)
+            tracks_bottom[bottom, by].append(cx)
         x += width + 1.2 + CAP_GAP
     return max(channel_y.values()) + 1.0
 
@@ -412,13 +423,19 @@ def main():
 
     rest = [name for name in mos if name not in grouped]
 
+    def cascode_switch(name):
+        return re.match(r"XSw_c[np](21|22|_share)", name) is not None
+
     def switches(model):
         """The switches on floating nets first, set apart from those on switching nets."""
-        units = [single(n) for n in rest if mos[n]["model"] == model and n.startswith("XSw")]
+        units = [single(n) for n in rest if mos[n]["model"] == model and n.startswith("XSw") and not cascode_switch(n)]
         floating = [unit for unit in units if min(map(rank, unit[1:])) == 0]
         return floating + [None] + [unit for unit in units if unit not in floating]
 
     switches_n, switches_p = switches("sg13_lv_nmos"), switches("sg13_lv_pmos")
+    # the cascode gates' switches sit between the input rows, a row or two from the cascodes they swap
+    swap_n = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_nmos" and cascode_switch(n)]
+    swap_p = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_pmos" and cascode_switch(n)]
     bias_n = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_nmos" and not n.startswith("XSw")]
     bias_p = [single(n) for n in rest if mos[n]["model"] == "sg13_lv_pmos" and not n.startswith("XSw")]
 
@@ -452,6 +469,8 @@ def main():
         ("bias_n", "nmos", bias_n),
         ("cascode_n", "nmos", units_of["Mn2"]),
         ("input_n", "nmos", units_of["Mn1"]),
+        ("swap_n", "nmos", swap_n),
+        ("swap_p", "pmos", swap_p),
         ("input_p", "pmos", units_of["Mp1"]),
         ("cascode_p", "pmos", units_of["Mp2"]),
         ("bias_p", "pmos", bias_p),
@@ -459,13 +478,10 @@ def main():
     ]
     pcells = kit_pcells(requests)
     built = [device_row(name, kind, units, pcells) for name, kind, units in rows]
-    # tap strips as long as the longest row; an ntap1 1 um wide keeps its buried layer legal (NBL.a)
-    width = max(row.width for row in built)
-    pcells |= kit_pcells({"ptap_row": ("ptap1", {"w": f"{width:.2f}u", "l": "0.78u"}),
-                          "ntap_row": ("ntap1", {"w": f"{width:.2f}u", "l": "1u"})})
-    taps = {"nmos": pcells["ptap_row"], "pmos": pcells["ntap_row"]}
-    for row in built:
-        row.width = width
+    # a tap strip as long as each row; an ntap1 1 um wide keeps its buried layer legal (NBL.a)
+    pcells |= kit_pcells({f"tap_{row.name}": ("ntap1", {"w": f"{row.width:.2f}u", "l": "1u"}) if row.kind == "pmos"
+                          else ("ptap1", {"w": f"{row.width:.2f}u", "l": "0.78u"}) for row in built})
+    taps = {row.name: pcells[f"tap_{row.name}"] for row in built}
 
     layout = Layout()
     tracks = defaultdict(list)        # (net, y) -> stub xs on Metal3
@@ -489,57 +505,51 @@ def main():
         channel(layout, placed, y - 0.8, False, tracks)
         edge = channel(layout, placed, top + 0.2, True, tracks)
 
-    # capacitor arrays: P half, N half, then the decoupling capacitors of the bias
+    # the bias's decoupling capacitors next to the rows, then the arrays of the P and N halves
     channel_top, tracks_bottom = defaultdict(list), defaultdict(list)
-    y = edge + 4.0
-    for half, group in cap_groups.items():
-        grid = common_centroid(group)
-        info = {name: (key, nodes) for name, _, key, nodes in group}
-        dummy_net = group[2][3][0]   # Ci's top plate, the summing node: dummies are shorted on it
-        dummy = (group[2][2], dummy_net, dummy_net)
-        columns = [[dummy] * (len(grid) + 2)]
-        for c in range(len(grid[0])):
-            column = [dummy]
-            for line in grid:
-                name = line[c]
-                column.append(dummy if name is None else (info[name][0], *info[name][1]))
-            columns.append(column + [dummy])
-        columns.append([dummy] * (len(grid) + 2))
-        y = cap_array(layout, columns, y, pcells, channel_top, tracks_bottom) + 3.0
     loose = []
     for name in loose_caps:
         key = f"cmim_{caps[name]['w']:.3f}_{caps[name]['l']:.3f}".replace(".", "p")
         loose.append([(key, *caps[name]["nodes"])])
-    y = cap_array(layout, loose, y, pcells, channel_top, tracks_bottom)
+    y = cap_array(layout, loose, edge + 4.0, pcells, channel_top, tracks_bottom) + 3.0
+    for half, group in cap_groups.items():
+        grid = common_centroid(group)
+        info = {name: (key, nodes) for name, _, key, nodes in group}
+        unit = group[2][2]
+        own, far = group[2][3][0], group[4][3][0]
 
+        # dummies are shorted on the half's own summing node, which no bottom-plate line of the other half's meets
+        dummy = (unit, own, own)
+        columns = [[dummy] * (len(grid) + 2)]
+        for c in range(len(grid[0])):
+            columns.append([dummy] + [dummy if line[c] is None else (info[line[c]][0], *info[line[c]][1]) for line in grid] + [dummy])
+        columns.append([dummy] * (len(grid) + 2))
+        order = [own, group[0][3][0], group[1][3][0], far]
+        y = cap_array(layout, columns, y, pcells, channel_top, tracks_bottom, order) + 3.0
     # TRUNKS
     ports = ["VDD", "VSS", "SUMP", "SUMN", "OUTP", "OUTN", "IBIAS", "VCM", "PH1", "PH1E", "PH2", "PH2E", "RST"]
     places = defaultdict(set)
     for net, ty in list(tracks) + list(channel_top) + list(tracks_bottom):
         places[net].add(ty)
-    right = layout.top.bounding_box()[1][0]
+    # The band of trunks stands left of the rows, so that no track runs farther than its row. The switching nets'
+    # trunks stand nearest, so that their tracks cross no other trunk.
+    left = layout.top.bounding_box()[0][0]
     trunk_nets = sorted({net for net, ys in places.items() if len(ys) > 1} | set(ports), key=lambda net: (-rank(net), net))
-    band = right + 3.0
-    trunk_x = {net: band + 0.7 * index for index, net in enumerate(trunk_nets)}
+    trunk_x = {net: snap(left - 3.0 - TRUNK_PITCH * index) for index, net in enumerate(trunk_nets)}
 
-    for (net, ty), xs in tracks.items():
-        x1 = trunk_x.get(net, max(xs))
-        layout.rect(METAL3, min(xs) - 0.15, ty - TRACK / 2, x1 + 0.15, ty + TRACK / 2)
+    for (net, ty), xs in list(tracks.items()) + list(tracks_bottom.items()):
+        x0 = trunk_x.get(net, min(xs))
+        layout.rect(METAL3, x0 - 0.15, ty - TRACK / 2, max(xs) + 0.25, ty + TRACK / 2)
         if net in trunk_x:
-            layout.square(VIA3, x1, ty, VIA)
-    for (net, ty), xs in tracks_bottom.items():
-        x1 = trunk_x.get(net, max(xs))
-        layout.rect(METAL3, min(xs) - 0.25, ty - TRACK / 2, x1 + 0.15, ty + TRACK / 2)
-        if net in trunk_x:
-            layout.square(VIA3, x1, ty, VIA)
+            layout.square(VIA3, x0, ty, VIA)
     for (net, ty), xs in channel_top.items():
-        x1 = trunk_x.get(net, max(xs))
-        layout.rect(TOPMETAL1, min(xs) - 1.0, ty - 1.0, x1 + 1.0, ty + 1.0)
+        x0 = trunk_x.get(net, min(xs))
+        layout.rect(TOPMETAL1, x0 - 1.0, ty - 1.0, max(xs) + 1.0, ty + 1.0)
         if net in trunk_x:
             # TopMetal1 down to the trunk: TopVia1, Metal5, Via4
-            layout.square(TOPVIA1, x1, ty, 0.42)
-            layout.square(METAL5, x1, ty, 0.62)
-            layout.square(VIA4, x1, ty, VIA)
+            layout.square(TOPVIA1, x0, ty, 0.42)
+            layout.square(METAL5, x0, ty, 0.62)
+            layout.square(VIA4, x0, ty, VIA)
     for net, x in trunk_x.items():
         ys = sorted(places.get(net, ()))
         if not ys:
