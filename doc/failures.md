@@ -154,4 +154,15 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   groups, the switches on floating nets sit apart from the others, and the switching nets' trunks come first so
   that their tracks stop short of the gates' trunks. The couplings of any output or common-mode node to a gate fell
   to 0.06 to 0.21 fF, and the gain to 67.2 dB at tt.
+- **Wiring that slowed the settling.** With the trunks at the far right of the arrays, every track ran about 250 um,
+  and the extraction settled in 9.0 us (tt), 8.03 us (ss_cold) and 9.13 us (ff_hot) against 8 us
+  (`signoff sim signoff/mocza.toml int1_settle --corner C`, 2026-12-20). The cascode bias lines dipped 58 mV (vcn)
+  and 105 mV (vcp) at each swap and took microseconds to recover through their 40 nA stacks; the cascode gate lines
+  carried 240 fF of wiring each and vcn 460 fF, and the summing nodes 1.2 pF each (350 fF between SUMP and SUMN from
+  dummies shorted on the other half's node, about 190 fF each to OUTP and cmp from bottom-plate lines under other
+  nets' plates). The trunks now stand left of the rows, the cascode-gate switches sit between the input rows, the
+  bias capacitors next to the rows, the bottom-plate lines in the gaps between rows (under a whole-column Metal5
+  plate where a Cc column crosses them), and every dummy is shorted on its half's own summing node. The cascode gate
+  lines fell to 35 to 48 fF, the summing nodes to about 0.75 pF, and the settling to 6.60 us (tt) and 7.99 us
+  (ss_cold).
 
