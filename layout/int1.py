@@ -255,13 +255,12 @@ def rank(net):
 
 
 def ordered(nets):
-    """Tracks of a channel: floating nets, quiet nets, switching nets, with a free track between groups."""
+    """Tracks of a channel: floating nets, quiet nets, switching nets, a free track between any two (the cascode
+    gate and bias lines swing apart at every swap)."""
     slots = []
     for level in (0, 1, 2):
-        group = sorted(net for net in nets if rank(net) == level)
-        if group and slots:
-            slots.append(None)
-        slots += group
+        for net in sorted(net for net in nets if rank(net) == level):
+            slots += [None, net] if slots else [net]
     return slots
 
 
