@@ -164,5 +164,9 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   bias capacitors next to the rows, the bottom-plate lines in the gaps between rows (under a whole-column Metal5
   plate where a Cc column crosses them), and every dummy is shorted on its half's own summing node. The cascode gate
   lines fell to 35 to 48 fF, the summing nodes to about 0.75 pF, and the settling to 6.60 us (tt) and 7.99 us
-  (ss_cold).
+  (ss_cold); 7.99 us held with reltol 1e-5 and a 1 ns print step. The gate lines of each cascode pair swing apart at
+  a swap, and so do vcn and vcp, so 22 fF between gcn21 and gcn22 and 49 fF between vcn and vcp weighed double. A
+  free track between any two tracks brought these to 10 fF and 25 fF, and the settling to 6.14 us (tt), 7.80 us
+  (ss_cold) and 5.37 us (ff_hot). At ss_cold the N half is the slower: the vcn dip at the swap leaves Mn1's drain
+  near 145 mV, and the tail follows vcn's recovery through its 40 nA stack.
 
