@@ -11,7 +11,7 @@ VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl lint test conv conv-ends check signoff clean
+.PHONY: all setup gmid rtl lint test conv conv-ends offset-listing check signoff clean
 
 all: gmid rtl
 
@@ -48,6 +48,17 @@ conv: setup rtl
 # RECORDS OUTSIDE CI: R5'S CONVERSIONS AT +-0.79 V, AT TT
 conv-ends: setup rtl
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=-0.9875,0.9875 -j 2 --out build/signoff/conv-ends
+
+# RECORD OUTSIDE CI: EACH OFFSET SAMPLE'S DAC SHARE AND REMAINDER, AT SS_COLD AND FF_HOT
+OFFSET_OUT ?= build/signoff/offset-listing
+OFFSET_JOBS ?= 3
+offset-listing: setup
+	@mkdir -p $(OFFSET_OUT); status=0; for corner in ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/mocza.toml offset --corner $$corner --samples 20 -j $(OFFSET_JOBS) \
+			--out $(OFFSET_OUT)/$$corner > $(OFFSET_OUT)/$$corner.log 2>&1 || status=1; done; \
+	$(PYTHON) benches/offset_listing.py $(OFFSET_OUT)/ss_cold $(OFFSET_OUT)/ff_hot > $(OFFSET_OUT)/listing.md || status=1; \
+	cat $(OFFSET_OUT)/listing.md; \
+	exit $$status
 
 # EVERYTHING CI RUNS
 check: setup all test signoff

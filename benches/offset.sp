@@ -1,13 +1,16 @@
 offset: unchopped, untrimmed input offset of int1 with the whole DAC, by charge balance
 * BENCH: zero input, the DAC at mid-scale (32 units up in each half, HS = HI = 0), real chopper and switches, every
-* unit drawn; int1 integrates the residual charge for four cycles, so offset_uv = dV1 / (Cs/Ci x 4)
-* V1 is read in the middle of PH1, where int1 holds it: after the integrations of cycles 1 and 5
+* unit drawn. Cycle 0 opens with a short PH1 in which int1 is cleared, and its integration is not counted; cycle 1
+* auto-zeroes and integrates once, so offset_uv = dV1 / (Cs/Ci), with V1 read 100 ns before each PH2 ends.
+* dac_share_uv is the charge that the units' own capacitances leave at mid-scale, referred to the input;
+* int1_share_uv is the rest of the offset.
 .include ../spice/bias.spice
 .include ../spice/clkgen.spice
 .include ../spice/dac.spice
 .include ../spice/int1.spice
 
-.param period=19.53125u
+.param period=19.53125u edge=5n
+.param t_ph2a=2u t_ph1b={t_ph2a+period/2} t_ph2b={t_ph1b+period/2} t_ph1c={t_ph2b+period/2}
 
 * SUPPLY, REFERENCES AND INPUT
 vdd VDD 0 {vdd}
@@ -20,13 +23,15 @@ rinp vinp_src VINP 1k
 vinn vinn_src 0 0.6
 rinn vinn_src VINN 1k
 
-* CLOCK: starts high (PH1); int1 is cleared in the PH1 of cycles 0 and 1, and integrates from cycle 1 on
-vclk clk_src 0 pulse({vdd} 0 {period/2} 5n 5n {period/2-5n} {period})
+* CLOCK: PH1 from 0 to 2 us, then whole phases; RST falls in the PH2 of cycle 0
+vclk clk_src 0 pwl(0 {vdd} {t_ph2a} {vdd} {t_ph2a+edge} 0 {t_ph1b} 0 {t_ph1b+edge} {vdd} {t_ph2b} {vdd} {t_ph2b+edge} 0
++ {t_ph1c} 0 {t_ph1c+edge} {vdd})
 rclk clk_src CLK 100
-vrst rst_src 0 pwl(0 {vdd} {1.75*period} {vdd} {1.75*period+5n} 0)
+vrst rst_src 0 pwl(0 {vdd} {t_ph2a+1u} {vdd} {t_ph2a+1u+edge} 0)
 rrst rst_src RST 500
 
 * MID-SCALE SELECT, HALF UNIT AND CHOP AT REST
+* SEL63..SEL32 low and SEL31..SEL0 high: units 0 to 31 of the P half and 32 to 63 of the N half go to VREFP
 vsel_high sel_high_src 0 {vdd}
 rsel_high sel_high_src sel_high 100
 vsel_low sel_low_src 0 0
@@ -53,12 +58,42 @@ ccomp_n ADDN 0 75f
 .options klu
 .control
 save v(OUTP) v(OUTN)
-tran 100n 124.0234u 0 500n
+* times: PH2 of cycle 0 ends at 11.7656 us, PH2 of cycle 1 at 31.2969 us
+tran 100n 31.21u 0 500n
 let v1 = v(OUTP) - v(OUTN)
-meas tran v1_first find v1 at=43.9453u
-meas tran v1_last find v1 at=122.0703u
-* Cs/Ci = 2 and four integrations
-let offset_uv = (v1_last - v1_first) / 8 * 1e6
+meas tran v1_first find v1 at=11.6656u
+meas tran v1_last find v1 at=31.1969u
+* Cs/Ci = 2 and one integration
+let offset_uv = (v1_last - v1_first) / 2 * 1e6
+
+* DAC SHARE
+* A unit's cap_cmim core holds its mismatch draw once the circuit is set up. A unit at VREFP moves
+* C (VREFP - VIN) onto its summing node, one at VREFN takes C (VIN - VREFN). An input VIN takes Cs VIN from
+* the P half less the N half, so the DAC alone acts as minus that net charge over the mean Cs.
+let up = @vrefp[dc] - @vinp[dc]
+let down = @vinp[dc] - @vrefn[dc]
+let charge = 0
+let cs = 0
+let index = 0
+repeat 64
+  set unit = "$&index"
+  let cp = @c.xdac.xunit_p{$unit}.xcunit.c1[capacitance]
+  let cn = @c.xdac.xunit_n{$unit}.xcunit.c1[capacitance]
+  if index < 32
+    let charge = charge + cp*up + cn*down
+  else
+    let charge = charge - cp*down - cn*up
+  end
+  let cs = cs + (cp + cn)/2
+  let index = index + 1
+end
+if cs < 5e-12
+  echo "Error: the unit capacitances read $&cs F in all, not 5.8 to 7.1 pF"
+end
+let dac_share_uv = -charge/cs * 1e6
+let int1_share_uv = offset_uv - dac_share_uv
 echo "offset_uv = $&offset_uv"
+echo "dac_share_uv = $&dac_share_uv"
+echo "int1_share_uv = $&int1_share_uv"
 .endc
 .end
