@@ -113,6 +113,65 @@ that the CI run of 2026-12-20 made say so. None comes from a layout or the model
 - Small cascodes (2 um2) gave a residual offset sigma of 95 uV (ss_cold) and 160 uV (ff_hot). Larger ones (20 um2
   NMOS, 8 um2 PMOS) brought it to 40 and 54 uV, still over the 20 uV budget: Mn22 runs near triode in PH1, so Mn1's
   drain moves between the phases.
+- **Mn22 in triode in PH1.** In PH1 Mn22's drain is Mn1's gate, so it has only Vgs(Mn1) less Mn1's drain across it:
+  80 mV at ss_cold and 30 mV at ff_hot with Mn1 at L = 3 um and gm/ID 24 (Vgs 0.28 V and 0.155 V). Mn1's drain sat
+  103 mV lower in PH1 than in PH2 at ff_hot, and through Mn1's gds (gm/gds 17 at that drain) every mismatch that moves
+  the PH1 level became offset. A 1 mV gate step on one device of the P half, in a nominal int1 deck with a cap_cmim
+  stand-in for the DAC (build/dev, not committed), moved the input-referred offset by 30 uV (Mn21), 21 uV (Mn22),
+  11 uV (Mp21), 6.5 uV (Mn1) at ss_cold and 40, 16, 17, 38 uV at ff_hot: with the kit's sigma(VTH) these add up to
+  the 48 uV that 12 seeds of the same deck gave. Fixed by sizes alone: Mn1 19 x 0.15 um at L = 5 um (moderate
+  inversion, gm/gds 74 at ss_cold, Vgs 0.33 V and 0.19 V), Mn22 three times as wide as Mn21 (13 mV across it in PH1
+  at ff_hot) and M1 at L = 4 um. The same steps now move the offset by 9, 7, 12, 2 uV at ss_cold and 16, 4, 18, 13 uV
+  at ff_hot, and int1's share of the offset row fell from 47 to 22.9 uV (ss_cold) and from 77 to 43.8 uV (ff_hot)
+  sigma (`doc/offset_listing.md`). The cost is gm: settling at ss_cold rose from 6.8 to 7.6 us (limit 8); DC gain
+  rose to 71.6 .. 75.8 dB. Still over the 20 uV budget at both corners (pending row int1_offset_budget): the P
+  cascodes (0.78 mV sigma at 8 um2) and Mn21 now lead at ss_cold, and at ff_hot Mn1's drain still moves 58 mV
+  between the phases, because Vgs(Mn1) there leaves no room for both devices' saturation. Tried in the same deck and
+  not kept: Mp21 twice as wide with M1 at L = 8 um (ff_hot sigma 38.7 uV against 43.5 uV over the same 12 seeds, not
+  carried to the rows); P cascodes at L = 4 um (no gain: Mp1's drain moves closer to VDD); the Cc switches at
+  L = 0.5 um (190 uV: their charge injection and its mismatch dominate).
+
+## Offset bench and the offset row
+
+- **Three minutes an offset run.** The first bench cleared int1 for two cycles and integrated four (124 us), and its
+  operating point alone took 20 s: ngspice fails the direct Newton solve on the bias block and on clkgen (each alone
+  too) and falls back to dynamic gmin stepping, 1,681 iterations at ss_cold. The time points gather at the CLK edges:
+  1,120 accepted and 423 rejected points for four edges in 25.6 us at ss_cold. The bench now opens with a 2 us PH1, lets cycle 0 integrate uncounted,
+  and counts cycle 1 alone, reading V1 100 ns before each PH2 ends: three CLK edges in 31.2 us, 70 s at ss_cold and 51 to 57 s at
+  ff_hot and tt. The operating point is still 20 s of it: nodesets on the bias and clkgen nodes did not spare the
+  gmin stepping. offset_uv of ss_cold sample 16 reads 273.212, 273.170, 273.045 and 273.083 uV at reltol 3e-5, 1e-4,
+  2e-4 and 3e-4, and a whole listing at 3e-4 stayed within 0.84 uV of the one at 1e-4 (median 0.19 uV) in 39
+  samples and took a quarter less time, but stopped ss_cold sample 2 on VREFP (below), so the deck keeps the project's
+  1e-4 and the one-minute budget is missed at ss_cold (pending row offset_runtime). Eight cycles of the same sample read
+  272.3 .. 274.0 uV (ss_cold) and 295.0 .. 295.8 uV (ff_hot) against 273.2 and 294.9 uV from the single cycle.
+- **The first integration from the operating point is not a steady cycle.** Counting the PH2 that follows the
+  operating point (13.8 us, 43 s) read 2.5 uV (ss_cold) and 5.8 uV (ff_hot) away from a cycle that follows a whole
+  PH2: in the operating point the cascode bias lines have not been dipped by a swap. One uncounted cycle stays.
+- **Unit capacitances that read zero.** `@c.xdac.xunit_p0.xcunit.c1[capacitance]` reads 0 before any analysis; the
+  mismatch draw is there once the circuit is set up. The bench reads the 128 units after its transient, which costs
+  no extra operating point.
+- **The DAC share with its sign reversed.** The DAC's SEL ports run SEL63 first, so the bench's 32 high lines select
+  units 0 to 31, not 32 to 63. The first share formula had the halves the other way round and read -251.7 uV where
+  the sample measured +267.7 uV. Checked since on a known case: a throw-away DAC copy whose unit p0 (at VREFP) has
+  1 % more area, at tt without mismatch, reads dac_share_uv = -62.0 uV (a whole 1 % of a 100 fF unit at 0.4 V over 6.4 pF is -62.5 uV) and
+  offset_uv = -53.6 uV against 8.3 uV for the plain DAC, a shift of -61.9 uV.
+- **A bound that the fast corner missed.** The check that the unit capacitances were read at all first asked for
+  6 pF in all; cap_cmim's bcs corner gives 5.77 pF, and ff_hot sample 16 stopped with that error. The bound is 5 pF.
+- **Stops on VREFP.** A variant that read V1 1 us into PH1 stopped at ss_cold sample 16 with "timestep too small"
+  on node vrefp (24.58 us, 6.25e-19 s step), and the bench at reltol 3e-4 stopped the same way at ss_cold sample 2
+  (21.57 us, 40 ns after PH2 of cycle 1 began), as ss_cold sample 11 of the first bench did. Each stop sits in the
+  DAC's rail switching as PH2 starts and hangs on the step sequence; the DAC is the lead's block and was not changed.
+  The committed bench at reltol 1e-4 ran all 40 samples through.
+- **Offset row, attempt 1: small cascodes.** Mn21/Mn22 and Mp21/Mp22 at 2 um2: int1's share about 95 uV (ss_cold)
+  and 160 uV (ff_hot) sigma, an estimate from 10 seeds (2026-12-19).
+- **Offset row, attempt 2: the first cut.** Cascodes of 20 um2 (NMOS) and 8 um2 (PMOS): 2 of 40 samples over
+  250 uV (sample 16, 265.4 uV at ss_cold and 308.9 uV at ff_hot) and ss_cold sample 11 stopped; the remainder after
+  the DAC share had a sigma of 47 uV (ss_cold) and 77 uV (ff_hot). The CI run of 2026-12-20.
+- **Offset row, attempt 3: Mn1 at moderate inversion.** The sizes above: all 40 samples run, 2 of 40 over 250 uV,
+  sample 16 again (273.2 uV at ss_cold, 294.9 uV at ff_hot), whose DAC share alone is 251.7 uV; int1's share has a
+  sigma of 22.9 uV (ss_cold) and 43.8 uV (ff_hot) (`doc/offset_listing.md`). Sample 16 can't pass on int1: it would
+  need int1's share there below -1.7 uV at both corners. What would move it is in the DAC (unit area or dynamic
+  element matching), the lead's block.
 
 ## DAC and second integrator
 
