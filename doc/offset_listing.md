@@ -77,7 +77,7 @@ the area gives for 128 units, and sample 16 alone takes 251.7 uV of the 250 uV l
 - Known case: a throw-away DAC copy whose unit p0 (at VREFP in PH2) has 1 % more area, run at tt without mismatch,
   reads dac_share_uv = -62.0 uV and offset_uv = -53.6 uV, against 0.0 and 8.3 uV for the plain DAC: the offset moves
   by -61.9 uV, as the share says. A whole 1 % of a 100 fF unit at 0.4 V over 6.4 pF is -62.5 uV.
-- Nominal run: 8.3 uV at tt without mismatch (the first bench read 8.8 uV).
+- Nominal runs without mismatch: 8.3 uV at tt (the first bench read 8.8 uV), 2.7 uV at ss_cold, 13.7 uV at ff_hot.
 - Solver: ss_cold sample 16 reads 273.212, 273.170, 273.045 and 273.083 uV at reltol 3e-5, 1e-4, 2e-4 and 3e-4. The
   whole listing run again at reltol 3e-4 (2026-12-20, 20:03 to 20:19 UTC, `-j 3`) stayed within 0.84 uV of the table
   above in 39 samples (median 0.19 uV); its ss_cold sample 2 stopped with "timestep too small" on VREFP, so the
