@@ -130,6 +130,12 @@ that the CI run of 2026-12-20 made say so. None comes from a layout or the model
   not kept: Mp21 twice as wide with M1 at L = 8 um (ff_hot sigma 38.7 uV against 43.5 uV over the same 12 seeds, not
   carried to the rows); P cascodes at L = 4 um (no gain: Mp1's drain moves closer to VDD); the Cc switches at
   L = 0.5 um (190 uV: their charge injection and its mismatch dominate).
+- **int1's share at ff_hot is half switches.** The same int1 deck at ff_hot over 12 seeds, with the kit's mismatch
+  turned off (mm_ok = 0) on groups of devices: every device drawn gives a sigma of 43.5 uV (mean -51.5 uV); switches
+  and capacitors matched, 20.8 uV (mean 0); only the four cascodes drawn, 18.6 uV. The Cc switches drawn with the main
+  devices gave 51.9 uV and the other switches and capacitors 36.7 uV (12 seeds each, so about 20 % uncertain). At 70 C
+  the minimum switches (sigma(VTH) 28 mV at 0.15 x 0.13 um) leak and inject charge exponentially in their threshold,
+  which the main devices' sizes cannot reach; that is the next step for int1_offset_budget at ff_hot, not done here.
 
 ## Offset bench and the offset row
 
