@@ -135,7 +135,11 @@ that the CI run of 2026-12-20 made say so. None comes from a layout or the model
   and capacitors matched, 20.8 uV (mean 0); only the four cascodes drawn, 18.6 uV. The Cc switches drawn with the main
   devices gave 51.9 uV and the other switches and capacitors 36.7 uV (12 seeds each, so about 20 % uncertain). At 70 C
   the minimum switches (sigma(VTH) 28 mV at 0.15 x 0.13 um) leak and inject charge exponentially in their threshold,
-  which the main devices' sizes cannot reach; that is the next step for int1_offset_budget at ff_hot, not done here.
+  which the main devices' sizes cannot reach. With the same seeds, turning off the mismatch of XSw_gn alone (the NMOS
+  switch that ties Mn1's gate to its drain in PH1) took the sigma from 43.5 to 24.4 uV and the mean from -51.5 to
+  -2.6 uV, while the PMOS switch XSw_gp at L = 0.25 um changed nothing (42.8 uV), and both switches at L = 0.5 um made
+  it 190 uV. XSw_gn's charge at turn-off (0.15 x 0.13 um, 1.3 V of gate swing at ff_hot) and its mismatch are the
+  next step for int1_offset_budget at ff_hot, not done here.
 
 ## Offset bench and the offset row
 
