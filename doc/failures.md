@@ -138,8 +138,9 @@ that the CI run of 2026-12-20 made say so. None comes from a layout or the model
   which the main devices' sizes cannot reach. With the same seeds, turning off the mismatch of XSw_gn alone (the NMOS
   switch that ties Mn1's gate to its drain in PH1) took the sigma from 43.5 to 24.4 uV and the mean from -51.5 to
   -2.6 uV, while the PMOS switch XSw_gp at L = 0.25 um changed nothing (42.8 uV), and both switches at L = 0.5 um made
-  it 190 uV. XSw_gn's charge at turn-off (0.15 x 0.13 um, 1.3 V of gate swing at ff_hot) and its mismatch are the
-  next step for int1_offset_budget at ff_hot, not done here.
+  it 190 uV. Doubling XCc_gn to 4 pF gave 37.3 uV (mean -42.0 uV), so the gate's charge error is not all of it; the
+  mean that moves with the switch's threshold points to its off-state current. XSw_gn's charge at turn-off and its off-state current
+  (0.15 x 0.13 um, 1.3 V of gate swing at ff_hot) are the next step for int1_offset_budget at ff_hot, not done here.
 
 ## Offset bench and the offset row
 
