@@ -174,10 +174,11 @@ that the CI run of 2026-12-20 made say so. None comes from a layout or the model
   DAC's rail switching as PH2 starts and hangs on the step sequence; the DAC is the lead's block and was not changed.
   The committed bench at reltol 1e-4 ran all 40 samples through.
 - **Offset row, attempt 1: small cascodes.** Mn21/Mn22 and Mp21/Mp22 at 2 um2: int1's share about 95 uV (ss_cold)
-  and 160 uV (ff_hot) sigma, an estimate from 10 seeds (2026-12-19).
+  and 160 uV (ff_hot) sigma (First integrator and bias, above).
 - **Offset row, attempt 2: the first cut.** Cascodes of 20 um2 (NMOS) and 8 um2 (PMOS): 2 of 40 samples over
   250 uV (sample 16, 265.4 uV at ss_cold and 308.9 uV at ff_hot) and ss_cold sample 11 stopped; the remainder after
-  the DAC share had a sigma of 47 uV (ss_cold) and 77 uV (ff_hot). The CI run of 2026-12-20.
+  the DAC share had a sigma of 47 uV (ss_cold) and 77 uV (ff_hot). Offsets from the CI run of 2026-12-20, the
+  remainder from a review that read each unit's capacitance in the same decks and seeds.
 - **Offset row, attempt 3: Mn1 at moderate inversion.** The sizes above: all 40 samples run, 2 of 40 over 250 uV,
   sample 16 again (273.2 uV at ss_cold, 294.9 uV at ff_hot), whose DAC share alone is 251.7 uV; int1's share has a
   sigma of 22.9 uV (ss_cold) and 43.8 uV (ff_hot) (`doc/offset_listing.md`). Sample 16 can't pass on int1: it would
