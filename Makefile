@@ -13,7 +13,7 @@ VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl layout lint test conv conv-ends conv-tight check signoff clean
+.PHONY: all setup gmid rtl layout lint test conv conv-ends conv-tight offset-listing check signoff clean
 
 all: gmid rtl layout
 
@@ -64,6 +64,17 @@ conv-tight: setup rtl
 	CONV_TOLERANCE=tight $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-tight & \
 	wait
 	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight
+
+# RECORD OUTSIDE CI: EACH OFFSET SAMPLE'S DAC SHARE AND REMAINDER, AT SS_COLD AND FF_HOT
+OFFSET_OUT ?= build/signoff/offset-listing
+OFFSET_JOBS ?= 3
+offset-listing: setup
+	@mkdir -p $(OFFSET_OUT); status=0; for corner in ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/mocza.toml offset --corner $$corner --samples 20 -j $(OFFSET_JOBS) \
+			--out $(OFFSET_OUT)/$$corner > $(OFFSET_OUT)/$$corner.log 2>&1 || status=1; done; \
+	$(PYTHON) benches/offset_listing.py $(OFFSET_OUT)/ss_cold $(OFFSET_OUT)/ff_hot > $(OFFSET_OUT)/listing.md || status=1; \
+	cat $(OFFSET_OUT)/listing.md; \
+	exit $$status
 
 # EVERYTHING CI RUNS
 check: setup all test signoff
