@@ -1,11 +1,9 @@
 * int1: first integrator, two cascoded inverters dynamically biased by a floating current source and
 * auto-zeroed on their own Cc, Ci = 3.2 pF per half, passive switched-capacitor common-mode loop.
-* 1.08 .. 1.32 V, 0 .. 70 C; 1.83 uA at tt including IBIAS; DC gain 71.6 .. 75.8 dB over +-150 mV at the output;
-* 0.1 % settling in 5.9 us (tt) and 7.6 us (ss_cold); phase margin 63 deg (common mode), 83 deg (differential).
+* 1.08 .. 1.32 V, 0 .. 70 C; 1.83 uA at tt including IBIAS; DC gain 67 .. 71 dB over +-150 mV at the output;
+* 0.1 % settling in 5.2 us (tt) and 6.8 us (ss_cold); phase margin 63 deg (common mode), 83 deg (differential).
 * In PH1 Mp22/Mn22 pass the floating-source current and each gate is diode-connected through its cascode, so
-* Mp1 and Mn1 store gate voltages for the same current; in PH2 Mp21/Mn21 take over at that current. Any
-* change of Mn1's or Mp1's drain between the phases, through its gds, is offset: Mn1 runs at moderate inversion
-* (gm/gds 74) and Mn22 wide, so Mn22's PH1 drop stays small at ff_hot, where Vgs(Mn1) is only 0.19 V.
+* Mp1 and Mn1 store gate voltages for the same current; in PH2 Mp21/Mn21 take over at that current.
 .subckt int1 VDD VSS SUMP SUMN OUTP OUTN IBIAS VCM PH1 PH1E PH2 PH2E RST
 
 * PHASE BUFFERS
@@ -31,8 +29,8 @@ XMsink_cp vcp IBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u            ; one finger of 
 
 * FLOATING-SOURCE REPLICA
 * VBF = Vgs(Mn1) + Vgs(M1) at 1/19 of their current, so M1 sets 19 x 40 nA = 0.79 uA in each half.
-XM1_rep vbf vbf rf VSS sg13_lv_nmos w=0.15u l=4u                ; one finger of XM1_p/n (0.15u each)
-XMn1_rep rf rf VSS VSS sg13_lv_nmos w=0.15u l=5u                ; one finger of XMn1_p/n (0.15u each)
+XM1_rep vbf vbf rf VSS sg13_lv_nmos w=0.15u l=2u                ; one finger of XM1_p/n (0.15u each), nmos L=2u gm/ID=22
+XMn1_rep rf rf VSS VSS sg13_lv_nmos w=0.4u l=3u                 ; one finger of XMn1_p/n (0.4u each), nmos L=3u gm/ID=24
 XCd_float vbf VSS cap_cmim w=18.2u l=18.2u                      ; 0.5 pF: holds VBF against the M1 drain swing
 
 * CASCODE BIAS
@@ -77,10 +75,10 @@ XSw_cp_share_p gcp21 gap_b gcp22 VDD sg13_lv_pmos w=0.5u l=0.13u
 XMp1_p xp_p gp_p VDD VDD sg13_lv_pmos w=16u l=1u                ; pmos L=1u gm/ID=25 tt: 72 nA/um, gm/gds 228 -> W=16u at 0.79 uA
 XMp21_p OUTP gcp21 xp_p VDD sg13_lv_pmos w=4u l=2u              ; pmos L=2u gm/ID=20 tt: 96 nA/um -> W=4u at 0.79 uA; area for matching with Mp22
 XMp22_p fp_p gcp22 xp_p VDD sg13_lv_pmos w=4u l=2u              ; same as XMp21_p so that Mp1 sees one drain voltage in both phases
-XM1_p fp_p vbf fn_p VSS sg13_lv_nmos w=2.85u l=4u ng=19         ; nmos L=4u, 19 x 0.15u for 0.79 uA; L=2u put 19 uV/mV of its mismatch into the offset at ff_hot, L=4u 10
-XMn22_p fn_p gcn22 xn_p VSS sg13_lv_nmos w=12u l=5u             ; 3 x XMn21_p: its drain sits at Vgs(Mn1), 0.19 V at ff_hot, so it runs in triode in PH1; wide, it drops 13 mV there
+XM1_p fp_p vbf fn_p VSS sg13_lv_nmos w=2.85u l=2u ng=19         ; nmos L=2u gm/ID=22 tt: 249 nA/um -> 19 x 0.15u for 0.79 uA
+XMn22_p fn_p gcn22 xn_p VSS sg13_lv_nmos w=4u l=5u              ; same as XMn21_p so that Mn1 sees one drain voltage in both phases
 XMn21_p OUTP gcn21 xn_p VSS sg13_lv_nmos w=4u l=5u              ; nmos L=5u gm/ID=18 tt: 216 nA/um, gm/gds 39 -> W=4u at 0.79 uA; area for matching
-XMn1_p xn_p gn_p VSS VSS sg13_lv_nmos w=2.85u l=5u ng=19        ; nmos L=5u 19 x 0.15u: 277 nA/um at tt, gm/ID 17 (tables), Vgs 0.33 V at ss_cold; gm/gds 74 at ss_cold, was 41 at L=3u
+XMn1_p xn_p gn_p VSS VSS sg13_lv_nmos w=7.6u l=3u ng=19         ; nmos L=3u gm/ID=24 tt: 113 nA/um, gm/gds 35 -> 19 x 0.4u for 0.79 uA
 XSw_gp_p gp_p ph1e_b fp_p VDD sg13_lv_pmos w=0.15u l=0.13u      ; minimum switch: about 0.05 fC on the 2 pF Cc
 XSw_gn_p gn_p ph1e_buf fn_p VSS sg13_lv_nmos w=0.15u l=0.13u        ; minimum switch, as XSw_gp_p
 XCc_gp_p gp_p SUMP cap_cmim w=36.46u l=36.46u                   ; 2 pF: 0.95 of the summing-node swing reaches the gate
@@ -101,10 +99,10 @@ XCcm_pn SUMN cmp cap_cmim w=32.61u l=32.61u                     ; 1.6 pF, the sa
 XMp1_n xp_n gp_n VDD VDD sg13_lv_pmos w=16u l=1u                ; as XMp1_p
 XMp21_n OUTN gcp21 xp_n VDD sg13_lv_pmos w=4u l=2u              ; as XMp21_p
 XMp22_n fp_n gcp22 xp_n VDD sg13_lv_pmos w=4u l=2u              ; as XMp22_p
-XM1_n fp_n vbf fn_n VSS sg13_lv_nmos w=2.85u l=4u ng=19         ; as XM1_p
-XMn22_n fn_n gcn22 xn_n VSS sg13_lv_nmos w=12u l=5u             ; as XMn22_p
+XM1_n fp_n vbf fn_n VSS sg13_lv_nmos w=2.85u l=2u ng=19         ; as XM1_p
+XMn22_n fn_n gcn22 xn_n VSS sg13_lv_nmos w=4u l=5u              ; as XMn22_p
 XMn21_n OUTN gcn21 xn_n VSS sg13_lv_nmos w=4u l=5u              ; as XMn21_p
-XMn1_n xn_n gn_n VSS VSS sg13_lv_nmos w=2.85u l=5u ng=19        ; as XMn1_p
+XMn1_n xn_n gn_n VSS VSS sg13_lv_nmos w=7.6u l=3u ng=19         ; as XMn1_p
 XSw_gp_n gp_n ph1e_b fp_n VDD sg13_lv_pmos w=0.15u l=0.13u      ; as XSw_gp_p
 XSw_gn_n gn_n ph1e_buf fn_n VSS sg13_lv_nmos w=0.15u l=0.13u        ; as XSw_gn_p
 XCc_gp_n gp_n SUMN cap_cmim w=36.46u l=36.46u                   ; 2 pF
