@@ -46,9 +46,10 @@ def deck(header, netlist, vin, cycles, vvp, tolerance="ci"):
 .include "{ROOT}/spice/mocza.spice"
 .param vin={vin:.9g}
 .param period={PERIOD:.9g}
-* Trapezoidal integration: gear-2 lost its step on the kit gates' edges ("timestep too small", doc/failures.md).
-* gmin of 10 pS keeps the nodes that float in one phase from stalling the step at clock edges.
-.options klu reltol=1e-3 method=trap chgtol={step['chgtol']} gmin=1e-11
+* Trapezoidal integration damped a little toward backward Euler (xmu 0.25), with steps of at most 200 ns: pure
+* trapezoidal steps rang on the kit buffers' outputs and gear-2 lost its step at clock edges ("timestep too small",
+* doc/failures.md). gmin of 10 pS keeps the nodes that float in one phase from stalling the step at clock edges.
+.options klu reltol=1e-3 method=trap xmu=0.25 chgtol={step['chgtol']} gmin=1e-11
 
 * SUPPLY AND BENCH REFERENCES, EACH DECOUPLED AT THE PIN
 Vdd vdd 0 {{vdd}}
@@ -65,8 +66,8 @@ Rinp vinp_source vinp 1k
 Vinn vinn_source 0 {{0.6 - vin/2}}
 Rinn vinn_source vinn 1k
 
-* CLOCK AND RESET
-Vclk clk_source 0 pulse({{vdd}} 0 {{period/2}} 5n 5n {{period/2 - 5n}} {{period}})
+* CLOCK AND RESET: a clock source's 1 ns edges
+Vclk clk_source 0 pulse({{vdd}} 0 {{period/2}} 1n 1n {{period/2 - 1n}} {{period}})
 Rclk clk_source clk 100
 Vrst rst_source 0 pwl(0 0 {start:.9g} 0 {start + 5e-9:.9g} {{vdd}})
 Vchop chop_enable 0 0
@@ -89,7 +90,7 @@ Abridge_out [{" ".join("d_" + name for name in DRIVEN)}] [{" ".join(DRIVEN)}] br
 set xtrtol={step['trtol']}
 save i(Vdd) i(Vrefp) i(Vrefn) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcm)
 + v(xdut.addp) v(xdut.addn) v(xdut.strobe) v(q)
-tran 100n {stop:.9g} 0 1u
+tran 100n {stop:.9g} 0 200n
 rusage all
 wrdata decisions.txt v(xdut.addp)-v(xdut.addn) v(xdut.strobe) v(q)
 meas tran supply_a avg i(Vdd) from={start:.9g} to={stop:.9g}
@@ -180,17 +181,18 @@ def strobes(waves, vdd):
 
 
 def registered(rows, after):
-    """Q as the control's registers take it: its level at the first falling edge of PH1 after a time."""
+    """Q as the control's register takes it: its level at the first rising edge of PH1 after a time."""
     previous = None
     for time, values in rows:
-        if previous is not None and time > after and previous["d_ph1"] == 1 and values["d_ph1"] == 0:
+        if previous is not None and time > after and previous["d_ph1"] == 0 and values["d_ph1"] == 1:
             return previous["d_q"]
         previous = values
     return None
 
 
 def decisions(waves, rows, vdd):
-    """Strobes decided against an adder input over DECISION_MV, and strobes after which Q leaves the rails."""
+    """Strobes decided against an adder input over DECISION_MV, and strobes after which Q leaves the rails or changes
+    before the next strobe."""
     times = strobes(waves, vdd)
     if len(times) < 2:
         raise ValueError(f"the waveforms hold {len(times)} strobes")
@@ -202,7 +204,9 @@ def decisions(waves, rows, vdd):
             judged += 1
             wrong += int((before[-1] > 0) != bool(taken))
         held = [q for time, _, _, q in waves if start + HOLD_DELAY <= time <= end]
-        unheld += int(any(HOLD_MARGIN * vdd < q < (1 - HOLD_MARGIN) * vdd for q in held))
+        off_rail = any(HOLD_MARGIN * vdd < q < (1 - HOLD_MARGIN) * vdd for q in held)
+        changed = len({q > vdd / 2 for q in held}) > 1
+        unheld += int(off_rail or changed)
     return {"strobes": len(times), "judged": judged, "wrong": wrong, "unheld": unheld}
 
 

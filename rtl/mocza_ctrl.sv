@@ -8,7 +8,7 @@ module mocza_ctrl #(
     input  wire logic        ph1,               // sampling phase; registers take its falling edge
     input  wire logic        rst_n,
     input  wire logic        chop_en,           // chopped pairs: the input is swapped in every second conversion
-    input  wire logic        q,                 // comparator, changes as PH1 rises after each strobe
+    input  wire logic        q,                 // comparator, held for the cycle after each strobe
     output logic [63:0]      sel,               // unit i of the P half at VREFP in this integration
     output logic             hs,                // half unit level in the next sampling phase
     output logic             hi,                // half unit level in this integration
@@ -25,9 +25,10 @@ module mocza_ctrl #(
     localparam int LAST = 7 + NFINE;            // last fine integration
     localparam int CW = $clog2(LAST + 1);
 
-    // Every register takes the falling edge of PH1, half a cycle after the strobe: the sampling switches are open, and
-    // every select line settles in the non-overlap gap before PH2 closes the reference switches. The comparator's Q
-    // changes once a cycle, as PH1 rises, so it is settled for the whole of PH1 when the registers take it.
+    // Outputs change only as PH1 falls, half a cycle after the strobe: the sampling switches are open, and every
+    // select line settles in the non-overlap gap before PH2 closes the reference switches. Q is taken as PH1 rises,
+    // one non-overlap gap after the strobe and half a cycle before the comparator resets, so its reset edge never
+    // meets the registers.
 
     // STATE
     logic [CW-1:0] cycle;
@@ -41,7 +42,10 @@ module mocza_ctrl #(
     // COMPARATOR DECISION
     logic decision;                             // Q of the strobe that ended the last integration
 
-    assign decision = q;
+    always_ff @(posedge ph1 or negedge rst_n) begin
+        if (!rst_n) decision <= 1'b0;
+        else        decision <= q;
+    end
 
     // SAR TRIAL
     logic [2:0] tried_bit;                      // bit whose trial ended at this edge (cycles 2 .. 7)

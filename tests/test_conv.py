@@ -66,19 +66,21 @@ def events(samples):
 
 
 class Decisions(unittest.TestCase):
-    # three strobes at 10, 30 and 50 us; the control takes Q as PH1 falls, at 20, 40 and 60 us
+    # three strobes at 10, 30 and 50 us; the control takes Q as PH1 rises, at 10.05, 30.05 and 50.05 us
     VDD = 1.2
 
     def case(self, adders, taken, q_level=1.2):
-        samples = []
+        samples, previous = [], 0.0
         for n, adder in enumerate(adders):
             start = 10e-6 + 20e-6 * n
             level = q_level if taken[n] else 0.0
-            samples += [(start - 1e-6, adder, 0.0, 0.0), (start + 1e-9, adder, 1.2, 0.0),
-                        (start + 1e-6, 0.0, 1.2, level), (start + 15e-6, 0.0, 0.0, level)]
+            samples += [(start - 1e-6, adder, 0.0, previous), (start - 1e-9, adder, 0.0, previous),
+                        (start + 1e-9, adder, 1.2, previous),
+                        (start + 20e-9, 0.0, 1.2, level), (start + 1e-6, 0.0, 1.2, level), (start + 15e-6, 0.0, 0.0, level)]
+            previous = level
         rows = []
         for n, value in enumerate(taken):
-            rows += [(5e-6 + 20e-6 * n, 1, value), (20e-6 + 20e-6 * n, 0, value)]
+            rows += [(2e-6 + 20e-6 * n, 0, value), (10.05e-6 + 20e-6 * n, 1, value)]
         return conv.decisions(conv.read_waves(waves(samples)), conv.parse_events(events(rows)), self.VDD)
 
     def test_right_and_wrong(self):
@@ -100,6 +102,15 @@ class Decisions(unittest.TestCase):
         found = self.case([5e-3, -5e-3, 5e-3], [1, 0, 1], q_level=0.6)
         self.assertEqual(found["unheld"], 2)
         self.assertEqual(self.case([5e-3, -5e-3, 5e-3], [1, 0, 1])["unheld"], 0)
+
+    def test_q_flips_before_next_strobe(self):
+        # Q taken right, then cleared by the comparator's reset half a cycle later: not held, so counted
+        samples = [(9e-6, 5e-3, 0.0, 0.0), (9.999e-6, 5e-3, 0.0, 0.0), (10.001e-6, 5e-3, 1.2, 0.0), (10.02e-6, 0.0, 1.2, 1.2), (10.1e-6, 0.0, 1.2, 1.2), (20e-6, 0.0, 0.0, 0.0),
+                   (29e-6, 5e-3, 0.0, 0.0), (29.999e-6, 5e-3, 0.0, 0.0), (30.001e-6, 5e-3, 1.2, 0.0), (30.02e-6, 0.0, 1.2, 1.2), (45e-6, 0.0, 0.0, 1.2),
+                   (49e-6, 5e-3, 0.0, 1.2), (49.999e-6, 5e-3, 0.0, 1.2), (50.001e-6, 5e-3, 1.2, 1.2)]
+        rows = [(2e-6, 0, 1), (10.05e-6, 1, 1), (22e-6, 0, 1), (30.05e-6, 1, 1)]
+        found = conv.decisions(conv.read_waves(waves(samples)), conv.parse_events(events(rows)), self.VDD)
+        self.assertEqual((found["wrong"], found["unheld"]), (0, 1))
 
     def test_garbled(self):
         with self.assertRaises(ValueError):
