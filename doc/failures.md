@@ -28,19 +28,34 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
 - **Registered thermometer code.** Registering all 64 select lines made the control 878 cells (1.67 uW bound).
   Registering the 7-bit unit count and decoding it combinationally gave 368 cells (0.75 uW); a decoder glitch at the
   start of PH2 moves no charge that the end of the integration keeps.
-- **Conversions that stop (open).** In the CI runs of 2026-12-20, 7 of the 9 conversions stopped with "timestep too
-  small" after 19 to 77 cycles, and both conversions at +-0.79 V stopped after 61 and 113 cycles; 1 of the 40 offset
-  runs (ss_cold sample 11, kit default tolerances) stopped the same way after 5 cycles. Most stops are 1 to 45 ns
-  after a CLK edge, two are 0.7 us into PH2; ngspice names VREFP in two and no node in the others (the PSP devices
-  are OSDI models, which do not name themselves when they fail to converge). Raising gmin to 10 pS, the comparator
-  fix above and keeping trtol at 7 each moved the stops in time but did not remove them; ngspice's sparse solver
-  stopped as well (at 293 us in a 360 us deck) and misjudged Q; reltol = 1e-4 ran a 4-cycle deck several times
-  slower and was not tried on a whole conversion. The stops repeat: a second CI run stopped each conversion at the same
-  time to the nanosecond. Rerunning the -0.79 V deck with every node saved, which changes ngspice's time steps,
-  passed the point where it had stopped, so the stop hangs on the step sequence as much as on the circuit. The tt
-  +5 % deck, which stops at 371 us, ran to 450 us with any one of a 50 ns print step, a 500 ns maximum step or gmin
-  of 100 pS (k = 33 each time); none of them has been run through a whole conversion yet. The two conversions
-  that finish read 39.7 ppm (tt, -70 %) and 4.6 ppm (ff_hot, +60 %). Open in `signoff/pending`.
+- **Conversions that stop.** In the CI runs of 2026-12-20 (first cut), 7 of the 9 conversions stopped with
+  "timestep too small" after 19 to 77 cycles, and both conversions at +-0.79 V after 61 and 113 cycles. The stops
+  were traced on decks of 12.6 cycles cut from the conversion deck (schematic, tt, ss_cold and ff_hot, +5 % of full
+  scale, 2026-12-20), and in a deck of clkgen alone:
+  - Gear-2 at reltol 1e-3 stopped clkgen alone at the first CLK edge once its skew stages were kit delay gates, at
+    every charge tolerance from 1e-13 to 1e-15, with rshunt, with gmin from 1e-12 to 1e-9 and with any iteration
+    limit; trapezoidal integration ran the same deck through. Backward Euler ran it through at three times the points.
+  - Trapezoidal integration stopped the converter at ss_cold instead. The saved waveforms of a stopping run show why:
+    the outputs of the phase buffers (ph2_b, gap_b) swung +-14 mV from one time point to the next while the circuit was
+    at rest, the undamped ringing of the trapezoidal rule on nodes whose time constant is far below the step, and a
+    kit NOR node stood at 1.28 V on a 1.08 V supply. Newton then failed at VREFP, VINP or an unnamed node as the DAC's
+    switches closed, at any step down to 1e-18 s.
+  - Fixed in the deck: trapezoidal integration damped toward backward Euler (xmu 0.25) and steps of at most 200 ns,
+    so no step spans many of the buffers' time constants, with the bench clock's edges at 1 ns as a clock source's.
+    The ss_cold deck that had stopped at 146 us then ran its 12.6 cycles with every decision right. Damping alone
+    (xmu 0.4, 0.25 or 0.1), a 50 ns maximum step alone and 1 ns clock edges alone each left a stop at tt or ss_cold,
+    as did weaker DAC phase buffers and hysteresis on clkgen's slow edges.
+- **Decisions made by the step control (second review, W1 and W2).** The StrongARM's latch nodes were a few fF, so
+  their charge swing stayed under ngspice's charge tolerance and single steps of 1 to 10 ns spanned the strobe, the
+  regeneration and the set-reset latch's gating; the latch's reset then left Q at mid-supply for a whole phase. The
+  latch nodes now carry 100 fF of cap_cmim each (decision in 8 ns at 1 mV and 12 ns at 0.1 mV, ss_cold), and Q comes
+  from a NOR latch set or cleared only by the latch node that falls, with 50 fF on each of its outputs. In the 12.6
+  cycle decks (tt and ff_hot at the CI settings, ss_cold with the deck fix above) every strobe over 2 mV at the adder
+  was decided right, down to 2.3 mV.
+- **A kit flip-flop in the comparator.** A first fix held Q in a kit D flip-flop clocked by PH1. In the converter Q
+  followed D while the clock was high: one 0.7 ns step across the flip-flop's 3 ns clock edge opened its master and
+  kept its slave open (trapezoidal, charge tolerance 1e-15), and the master-slave race inside the cell was never
+  simulated. No kit storage cell stays in the conversion's path; the NOR latch above needs no clock.
 - **XSPICE's truncation tolerance.** ngspice lowers trtol from 7 to 1 for the whole circuit when any XSPICE device is
   present ("Reducing trtol to 1 for xspice 'A' devices"), so `.options trtol` had no effect and the step grew by
   only 1.2 a point after each edge. The conversion's devices of that kind are the bridges and the logic, which hold
