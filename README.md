@@ -23,34 +23,39 @@ matching.
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads (kit `cparasitic`), in one run of the
-CI command on a clean clone with an empty HOME (`.ci/run`, which runs `signoff run -j 10 signoff/mocza.toml`) on
-2026-12-20, which ended SIGNOFF OPEN. An earlier CI run of the same circuits gave the same figures and stopped the same
-conversions at the same times. No block is drawn yet and the model is not built yet, so no figure comes from an
-extraction or the model.
+The figures below come from one run of the CI command on a clean clone with an empty HOME (`.ci/run`, which runs
+`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-20 21:00, called the CI run below.
+int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench, the
+other five blocks from their schematics with estimated wire loads (kit `cparasitic`). The model is not built, so no
+figure comes from the model. `signoff run signoff/int1.toml` ended SIGNOFF PASS; `signoff/mocza.toml` ended SIGNOFF OPEN.
 
 | Row (limit) | Figure | Corners | Status |
 |---|---|---|---|
-| int1_gain (>= 60 dB) | 67.0 dB worst (ss_cold at 70 C), 67.0 .. 71.9 dB over 9 runs | tt, ss_cold, ff_hot | met |
-| int1_gain_mismatch (>= 55 dB, 20 samples) | 65.9 dB worst, 65.9 .. 70.1 dB | ss_cold | met |
-| int1_gain_stretch (>= 72 dB) | 67.0 dB worst | all | stretch, missed |
-| int1_settle (<= 8 us) | 6.77 us worst (ss_cold), 4.12 .. 6.77 us | all | met |
-| int1_stability (>= 60 deg) | 63.1 deg worst, 63.1 .. 63.6 deg | all | met |
-| int2_stability (>= 60 deg) | 92.0 deg worst, 92.0 .. 92.6 deg | all | met |
-| int2_cmfb (<= 25 mV) | 4.95 mV worst (ff_hot), 0.27 .. 4.95 mV | all | met |
+| int1 layout (DRC, LVS, int1_gain >= 60 dB), int1.toml | no DRC error, LVS match, 67.96 .. 69.18 dB | tt, ss_cold, ff_hot | met |
+| int1_gain (>= 60 dB), extracted | 66.37 dB worst (ss_cold at 70 C), 66.37 .. 70.61 dB over 9 runs | all | met |
+| int1_gain_mismatch (>= 55 dB, 20 samples), extracted | 65.79 dB worst | ss_cold | met |
+| int1_gain_stretch (>= 72 dB) | 66.37 dB worst | all | stretch, missed |
+| int1_settle (<= 8 us), extracted | 7.80 us worst (ss_cold), 5.37 .. 7.80 us | all | met |
+| int1_stability (>= 60 deg) | 63.5 deg worst | all | met |
+| int2_stability (>= 60 deg) | 92.0 deg worst | all | met |
+| int2_cmfb (<= 25 mV) | 4.95 mV worst (ff_hot) | all | met |
 | bias_startup (<= 50 us) | 0.98 us worst (ss_cold, 1 us ramp) | all | met |
 | switch_settle (<= 10 ppm) | 0.042 ppm | ss_cold | met |
-| offset (+-250 uV, 20 samples) | -225 .. 265 uV at ss_cold (19 of 20; sample 11 stopped), -230 .. 309 uV at ff_hot | ss_cold, ff_hot | not met (pending) |
-| conv_error_typical (<= 150 ppm) | 39.7 ppm at -70 %; +5 % and +60 % stopped ("timestep too small") | tt | not met (pending) |
-| conv_error (<= 400 ppm) | 39.7 ppm (tt, -70 %), 4.6 ppm (ff_hot, +60 %); 7 of 9 stopped | all | not met (pending) |
-| power (<= 12 uW) | 6.12 uW at -70 % (5.33 uW transistors, 0.80 uW logic bound); 9.66 uW at ff_hot +60 % (not a row corner) | tt | not met (pending: 2 of 3 runs stopped) |
-| comp_offset, own (3 sigma within +-5 mV) | -4.30 .. 4.15 mV | tt | met |
+| offset (+-250 uV, 20 samples) | -1206 .. -728 uV at ss_cold, -3500 .. -2754 uV at ff_hot (the extraction's own offset, doc/failures.md) | ss_cold, ff_hot | not met (pending) |
+| conv_error_typical (<= 150 ppm) | 1280 ppm at -70 %, 1265 ppm at +5 % (k = 9 and 33); +60 % stopped | tt | not met (pending) |
+| conv_error (<= 400 ppm) | 3 of 9 ran through: 1280, 1265 ppm (tt), 2194 ppm (ff_hot, +60 %); 6 stopped | all | not met (pending) |
+| power (<= 12 uW) | 4.93 uW at -70 %, 4.99 uW at +5 % (0.80 uW of it the logic's bound) | tt | met where it ran (pending: +60 % stopped) |
+| conv_decisions, own (0 strobes over 2 mV decided wrong) | 2 (tt -70 %), 2 (tt +5 %), 1 (ff_hot +60 %) | all | not met (pending) |
+| conv_q_hold, own (Q held between strobes) | 7, 5 and 2 of 138 strobes | all | not met (pending) |
+| comp_offset, own (3 sigma within +-5 mV) | -4.43 .. 4.35 mV | tt | met |
 | clkgen_gap, clkgen_gap_21, own (10 .. 50 ns) | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | met |
 | noise, inl, model_agreement, logic_* | not built yet | | pending |
 
-Transistors, counted in the netlists: 1,181 in the converter (dac 860, int1 96, comp 66, clkgen 68, int2 63, bias 28), against the plan's
-2,500. The planted fault (int1's cascode biases left unswapped, `tests/faults/`) makes int1_gain fail: the faults check of
-the same run passed.
+Transistors, counted in the netlists: 1,157 in the converter (dac 860, int1 96, clkgen 68, int2 63, comp 42, bias 28),
+against the plan's 2,500. In the CI run, int1's tap strips drawn without their Via1 (the layout fault) failed int1's
+LVS, but the circuit fault, int1's cascode biases left unswapped in its schematic, no longer failed int1_gain, which now
+simulates the extraction. That fault is now aimed at int1's LVS, which it fails (`signoff run signoff/int1.toml`,
+2026-12-20 22:05, SIGNOFF PASS with both faults caught).
 
 ## Set-up and use
 
@@ -61,24 +66,29 @@ make conv     # one transistor conversion at tt (vin_frac = 0.05), printing the 
 make check    # builds everything, runs the tests and the whole sign-off, prints signoff/pending
 ```
 
-`make conv VIN_FRAC=-0.7` converts another input; `make conv-ends` runs the conversions at +-0.79 V. `.ci/run`
-installs the Debian packages the tests use and runs `make check`. The project needs these tools on the path: ngspice 45 (with d_cosim and the Icarus shim), Icarus
-Verilog, Yosys with read_slang, Verilator (lint), Python 3 with NumPy, GNU make, and `signoff`, the project's
-sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
-that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT` (`/opt/pdk`).
+`make conv VIN_FRAC=-0.7` converts another input; `make conv-ends` runs the conversions at +-0.79 V; `make conv-tight`
+runs one conversion at the CI deck's step control and at a tighter one (charge tolerance 1e-15, truncation tolerance 1)
+and compares k, the half bit and every fine bit; `make offset-listing` lists each offset sample's DAC share and
+remainder; `make layout` draws int1. `.ci/run` installs the Debian packages the tests use and runs `make check`. The
+project needs these tools on the path: ngspice 45 (with d_cosim and the Icarus shim), Icarus Verilog, Yosys with
+read_slang, Verilator (lint), KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with NumPy and
+gdstk, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under
+`$PDK_ROOT` (`/opt/pdk`).
 
-Run times on this machine (8 cores): the whole CI took 65 min (03:32 to 04:36, 2026-12-20), over the plan's 60-minute
-cap; the nine conversions set it. In that run a conversion took 53 min (ff_hot, +60 %) and 61 min (tt, -70 %) of one
-core with ten runs sharing the eight cores, against R7's 15-minute budget; an unloaded conversion was not timed. An
-offset run took 5.5 to 7.5 min in that run, and about 3 min alone at tt (`signoff sim signoff/mocza.toml offset`,
-2026-12-19). These misses are in `signoff/pending` (conv_runtime, offset_runtime, ci_runtime).
+Run times on this machine (8 cores), in the CI run: the whole CI took 64 min, with 359 core-minutes of user and
+system time, against 200. A conversion takes about 171,000 Newton iterations at about 12 ms each (ff_hot, +60 %: 44 min
+of wall time, 37 min of one core, with ten runs sharing the eight cores), against R7's 10 minutes. An offset run took
+89 to 130 s (median 104 s) in the same run, against 1 min. These misses are in `signoff/pending` (conv_runtime, offset_runtime, ci_runtime).
 
-## Known problem: conversions that stop
+## Known problems
 
-Seven of the nine conversions of the CI run, and both conversions at +-0.79 V (`make conv-ends`), stopped with
-ngspice's "timestep too small", at clock edges or 0.7 us into PH2, after 19 to 113 cycles. The two that finished read
-39.7 ppm and 4.6 ppm. The causes found so far, and what was tried, are in `doc/failures.md`; until the conversion
-runs through at every corner, conv_error_typical, conv_error and power stay pending.
+- **Conversions that stop.** Six of the nine conversions of the CI run stopped with ngspice's "timestep too small",
+  after 7 to 94 cycles, at or shortly after a clock edge. The causes found, the deck's fix
+  and what was tried are in `doc/failures.md`; the rows stay pending.
+- **int1's extraction has an offset.** The drawn int1 gives the converter about -1.0 mV of offset at ss_cold and -3.2 mV
+  at ff_hot in every sample, which the schematic does not have; its extracted netlist couples the two halves' floating
+  gates unequally. The conversion errors above carry it.
 
 ## Repository
 
@@ -91,7 +101,8 @@ runs through at every corner, conv_error_typical, conv_error and power stay pend
 | `gmid/` | sg13_lv sweeps into gm/ID tables, and the table points that the devices cite |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | tests of the project's own measurements, their cases, and the planted faults |
-| `doc/` | design review, review table and design failures |
+| `layout/` | `int1.py`, the gdstk script that draws int1 with the kit's PCells (`make layout`) |
+| `doc/` | design review, review table, design failures, the offset listing and the layout picture |
 
 ## Departures from the plan
 

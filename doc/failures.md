@@ -201,6 +201,19 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   need int1's share there below -1.7 uV at both corners. What would move it is in the DAC (unit area or dynamic
   element matching), the lead's block.
 
+- **An offset that only the extraction has.** In the CI run of 2026-12-20 21:00, the first in which the offset bench
+  simulates int1's extraction, every sample read about -1.0 mV at ss_cold and -3.2 mV at ff_hot, where the schematic of
+  the same sizes had read -230 .. 309 uV over the same seeds with the earlier bench. The extracted netlist
+  (`signoff extract signoff/int1.toml int1`) couples the two halves' floating nodes unequally: gn_p to gp_n 13.2 fF but
+  gn_n to gp_p 0.17 fF, and fn_p to fp_n 11.0 fF but fn_n to fp_p 0.77 fF. That asymmetry is the first suspect; it was
+  read from the netlist and not yet tried in a simulation. The drawing's gate routing has to give each half the same
+  couplings. Pending (offset).
+- **int1 resized for its offset, then redrawn.** Sizes that cut int1's residual offset on the schematic (Mn1 at
+  L = 5 um, Mn22 three times wider, M1 at L = 4 um; 22.9 uV at ss_cold and 43.8 uV at ff_hot, against 47 and 77 uV)
+  were drawn again with Mn21 and Mn22 matched in pairs across the halves. The redrawn int1 passed DRC and LVS, but its
+  extraction settled in 8.09 us at ss_cold against 8 us: the longer Mn1 row put 175 to 190 fF of wiring on each gate.
+  int1 keeps its drawn sizes; the resized drawing stays off the main line.
+
 ## DAC and second integrator
 
 - int2 as a plain inverter with six L = 8 um NMOS in series at the summing node: 1 nA of gate leakage at ff_hot gave a

@@ -17,7 +17,9 @@ int1, with the mismatch of the DAC's switches.
 `make offset-listing OFFSET_JOBS=2` on 2026-12-20 (19:34 to 19:58 UTC), which runs
 `signoff sim signoff/mocza.toml offset --corner C --samples 20 -j 2` at ss_cold and at ff_hot and lists the logs
 with `benches/offset_listing.py`. Schematics (int1 as committed in bd7910a), no layout. Every one of the 40 runs
-finished.
+finished. int1 went back to its drawn sizes afterwards (commit b88c4f7), because the resized drawing missed int1_settle
+at ss_cold, and the CI run of 2026-12-20 21:00 simulates the drawn int1's extraction, whose own offset is about
+-1.0 mV at ss_cold and -3.2 mV at ff_hot (doc/failures.md).
 
 | Corner | Sample | offset_uv | dac_share_uv | int1_share_uv | Within +-250 uV |
 |---|---|---|---|---|---|
