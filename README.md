@@ -27,7 +27,10 @@ The figures below come from one run of the CI command on a clean clone with an e
 `signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-20 21:00, called the CI run below.
 int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench, the
 other five blocks from their schematics with estimated wire loads (kit `cparasitic`). The model is not built, so no
-figure comes from the model. `signoff run signoff/int1.toml` ended SIGNOFF PASS; `signoff/mocza.toml` ended SIGNOFF OPEN.
+figure comes from the model. In that run `signoff run signoff/int1.toml` ended SIGNOFF PASS and `signoff/mocza.toml`
+ended SIGNOFF FAIL: its two new own rows (conv_decisions, conv_q_hold) were not yet in `signoff/pending`, and the
+circuit fault was no longer caught (below). Both were mended, and a second run of the same command on a clean clone
+was started at 22:06 on the same circuits; SECONDRUN
 
 | Row (limit) | Figure | Corners | Status |
 |---|---|---|---|
@@ -89,6 +92,10 @@ of wall time, 37 min of one core, with ten runs sharing the eight cores), agains
 - **int1's extraction has an offset.** The drawn int1 gives the converter about -1.0 mV of offset at ss_cold and -3.2 mV
   at ff_hot in every sample, which the schematic does not have; its extracted netlist couples the two halves' floating
   gates unequally. The conversion errors above carry it.
+- **Decisions and Q between strobes.** In the conversions that ran through, 1 or 2 strobes with 4 to 28 mV at the adder
+  were taken with the wrong sign, and Q changed at the comparator's reset or as PH2 rose after 2 to 7 of the 138
+  strobes. The comparator decides right within a few ns, and the StrongARM then flips, still strobed, in the solver's
+  step across the PH1 edge about 25 ns later (doc/failures.md); the fix is not made yet.
 
 ## Repository
 

@@ -42,7 +42,10 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
     switches closed, at any step down to 1e-18 s.
   - Fixed in the deck: trapezoidal integration damped toward backward Euler (xmu 0.25) and steps of at most 200 ns,
     so no step spans many of the buffers' time constants, with the bench clock's edges at 1 ns as a clock source's.
-    The ss_cold deck that had stopped at 146 us then ran its 12.6 cycles with every decision right. Damping alone
+    The ss_cold deck that had stopped at 146 us then ran its 12.6 cycles with every decision right. In the CI run of
+    2026-12-20 21:00 (int1 extracted), 6 of the 9 whole conversions still stopped, after 7 to 94 cycles, at or shortly
+    after a clock edge ("cause unrecorded"): the deck fix lowered the rate of stops, it did not remove their cause.
+    Open (pending conv_error). Damping alone
     (xmu 0.4, 0.25 or 0.1), a 50 ns maximum step alone and 1 ns clock edges alone each left a stop at tt or ss_cold,
     as did weaker DAC phase buffers and hysteresis on clkgen's slow edges.
 - **Decisions made by the step control (second review, W1 and W2).** The StrongARM's latch nodes were a few fF, so
@@ -51,7 +54,19 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   latch nodes now carry 100 fF of cap_cmim each (decision in 8 ns at 1 mV and 12 ns at 0.1 mV, ss_cold), and Q comes
   from a NOR latch set or cleared only by the latch node that falls, with 50 fF on each of its outputs. In the 12.6
   cycle decks (tt and ff_hot at the CI settings, ss_cold with the deck fix above) every strobe over 2 mV at the adder
-  was decided right, down to 2.3 mV.
+  was decided right, down to 2.3 mV. In the three whole conversions of the CI run of 2026-12-20 21:00, 1 or 2 strobes
+  each (4.2 to 27.7 mV at the adder) were still taken with the wrong sign, and Q still changed between strobes after
+  2 to 7 of 138 strobes. Traced on a deck of the first three cycles with int1's extraction (tt, 2026-12-20): the
+  latch resolved the third strobe right in 3 ns (latch_p 0 V, latch_n 1.2 V) and then flipped at 25 ns, with STROBE
+  still high and 0.41 V between the preamplifier outputs, in the step that crosses the PH1 edge; the NOR latch
+  followed. That is the review's trial (a decision that resolved right and then flipped across the PH1 edge): a node
+  that does not move sets no limit on the step, and Newton's solution of the large step across the PH1 edge lands on
+  the latch's other state. The decision has to be out of the solver's reach before that edge, for example a
+  StrongARM reset a few ns after it has decided, so that it is no longer bistable when PH1 rises, or a deck whose steps
+  are bounded across the phase edges. Open (pending conv_decisions, conv_q_hold).
+- **Q taken as the latch resets.** With the control taking Q as PH1 falls, one 12.6-cycle deck at ff_hot took a right
+  decision as 0: Q fell as the StrongARM reset, 4 ns before the control's edge. The control takes Q as PH1 rises
+  again, one gap after the strobe, far from the reset.
 - **A kit flip-flop in the comparator.** A first fix held Q in a kit D flip-flop clocked by PH1. In the converter Q
   followed D while the clock was high: one 0.7 ns step across the flip-flop's 3 ns clock edge opened its master and
   kept its slave open (trapezoidal, charge tolerance 1e-15), and the master-slave race inside the cell was never
@@ -208,6 +223,9 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   gn_n to gp_p 0.17 fF, and fn_p to fp_n 11.0 fF but fn_n to fp_p 0.77 fF. That asymmetry is the first suspect; it was
   read from the netlist and not yet tried in a simulation. The drawing's gate routing has to give each half the same
   couplings. Pending (offset).
+- **The circuit fault went uncaught.** In the CI run of 2026-12-20 21:00, the cascode fault, a patch of int1's
+  schematic, no longer failed int1_gain: that row now simulates int1's extraction, which the schematic does not draw.
+  The fault is now aimed at int1's LVS, which the patched schematic fails against the drawing.
 - **int1 resized for its offset, then redrawn.** Sizes that cut int1's residual offset on the schematic (Mn1 at
   L = 5 um, Mn22 three times wider, M1 at L = 4 um; 22.9 uV at ss_cold and 43.8 uV at ff_hot, against 47 and 77 uV)
   were drawn again with Mn21 and Mn22 matched in pairs across the halves. The redrawn int1 passed DRC and LVS, but its

@@ -23,7 +23,7 @@ their schematics. The model is not built.
 | S1 control edge | Fixed | The control's registers take the falling edge of PH1, so SEL, HS and HI change in the non-overlap gap before PH2 closes the reference switches (`tests/cases/events_*.txt`, generated for PH1). |
 | S2 comparator offset at the input | Fixed; the model part is pending | Ci = 3.2 pF and adder weights 2/3 and 1/3; comp_offset row: 3 sigma within -4.30 .. 4.15 mV at the comparator over 20 samples, under 5 mV at the input. Drawing the offset with clipping in model_inl comes with the model. |
 | S3 input common mode | Open | The common-mode loop was sized for 0.6 V +- 25 mV, and no bench runs another input common mode yet; a wider range needs larger capacitors or cancellation at the input. Listed in `signoff/pending`. |
-| W1 decisions made by the solver | Fixed in the comparator and the deck; the whole-conversion comparison is not run | The StrongARM's latch nodes carry 100 fF and Q comes from a NOR latch with 50 fF nodes, which the step control sees. conv prints wrong_decisions (strobes over 2 mV at the adder taken with the other sign), held at 0 by the own row conv_decisions: see the README's table for the CI run 21:00. Decks of 12.6 cycles at tt (2026-12-20, schematic): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions and k = 33, at 3.7 times the Newton iterations. `make conv-tight` compares a whole conversion the same way; it was not run (a tight conversion would take about two and a half hours of one core here). |
+| W1 decisions made by the solver | Open | The StrongARM's latch nodes carry 100 fF and Q comes from a NOR latch with 50 fF nodes, which the step control sees. conv prints wrong_decisions (strobes over 2 mV at the adder taken with the other sign), held at 0 by the own row conv_decisions: see the README's table for the CI run 21:00. Decks of 12.6 cycles at tt (2026-12-20, schematic): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions and k = 33, at 3.7 times the Newton iterations. `make conv-tight` compares a whole conversion the same way; it was not run (a tight conversion would take about two and a half hours of one core here). In the whole conversions of the CI run 21:00, 1 or 2 strobes each were still taken wrong: the latch decided right and flipped, still strobed, in the step across the PH1 edge (doc/failures.md). |
 | W2 Q not held through the reset | Partly fixed | The set-reset latch is set or cleared only by the latch node that falls, so the reset releases one input at a time; the control takes Q as PH1 rises, one gap after the strobe. conv prints q_hold_errors (Q off the rails, or changed, from 50 ns after a strobe to the next), own row conv_q_hold. In the 12.6-cycle decks Q still changed at the latch's reset or as PH2 rose in 1 or 2 of 12 intervals at tt and ff_hot; the control's decisions were right in every case. Pending. |
 | W3 conversions stop | Open | Gear-2 lost its step at clock edges and the trapezoidal rule rang on the kit buffers' outputs (doc/failures.md); the deck now uses damped trapezoidal steps of at most 200 ns and 1 ns clock edges, which ran the 12.6-cycle decks through at every corner. In the CI run 21:00, conversions still stopped (README); pending. |
 | W4 run time | Missed; recorded | conv prints accepted and rejected points, Newton iterations, sim_minutes and cpu_minutes. A 12.6-cycle deck takes 15,000 to 19,000 Newton iterations (about 12 ms each for the 1,181 devices), so a whole conversion is about 40 min of one core, against 10. Pending conv_runtime and ci_runtime. |
