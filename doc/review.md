@@ -16,7 +16,7 @@ their schematics. The model is not built.
 | R4 resets | Closed in the control; logic bench to come | The control clears int1 in the PH1 of cycles 0 to 8 and holds int2 in reset until fine cycle 1. The conversions at -70 %, +5 % and +60 % of full scale run in CI; of the tt ones only -70 % ran through (39.7 ppm). |
 | R5 end ranges | Closed in the control and decimator; sweeps to come | The half unit centres the ranges at -0.5 .. 1.5 and 62.5 .. 64.5 (`tests/test_decimate.py`, and the reader tests with a comparator stuck high and low, which give k = 63 with the top range and k = 0 with the bottom range). The model_inl sweep is pending; the +-0.79 V transistor conversions (`make conv-ends`) both stopped with "timestep too small" (pending row conv_ends). |
 | R6 offset budget | Rows run; int1's share is over its budget | The offset bench counts one integration at zero input with all 130 units, the chopper and mismatch, and prints each sample's DAC share (from the units' own capacitances) and the remainder. `make offset-listing` (2026-12-20, `doc/offset_listing.md`): DAC share sigma 98.4 uV over the 20 seeds, int1's share 22.9 uV (ss_cold) and 43.8 uV (ff_hot), over the 20 uV budget; 2 of 40 samples over 250 uV, both sample 16, whose DAC share alone is 251.7 uV. |
-| R7 CI time | Missed; recorded | 1,181 transistors (budget 2,500). A conversion took 53 and 61 min in the CI run (ten runs on eight cores) against 15 min, an offset run 5.5 to 7.5 min in the same run (about 3 min alone at tt, `signoff sim ... offset`, 2026-12-19) against 1 min, and 50 to 93 s since the bench counts one integration (`make offset-listing`, 2026-12-20), and the whole CI 65 min against 60 (README; pending rows conv_runtime, offset_runtime, ci_runtime). |
+| R7 CI time | Missed; recorded | 1,157 transistors (budget 2,500). In the CI run 21:00 a conversion took 37 to 47 min of one core (171,000 to 215,000 Newton iterations at about 12 ms), against 10 min; an offset run 89 to 130 s against 1 min (50 to 93 s in `make offset-listing`); the whole CI 64 min and 359 core-minutes against 200 (README; pending rows conv_runtime, offset_runtime, ci_runtime). Earlier: 53 and 61 min a conversion in the CI run of 03:32. |
 | R8 model agreement | Pending | conv will print model_diff_ppm once the model exists. |
 | R9 non-overlap | Closed | clkgen_gaps: gaps 14.7 ns (ff_hot), 23.7 ns (tt; `signoff sim signoff/mocza.toml clkgen_gaps --corner tt`, 2026-12-20), 35.4 ns (ss_cold), one rhigh and cap_cmim edge each; rows clkgen_gap and clkgen_gap_21. |
 | R10 logic power | Closed | conv's power_uw adds the control's bound from a Yosys synthesis against the typical Liberty (368 cells; 0.80 uW in the tt conversion that ran through, 0.83 uW at ff_hot). |
