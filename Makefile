@@ -13,9 +13,9 @@ VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl layout lint test conv conv-ends conv-tight offset-listing check signoff clean
+.PHONY: all setup gmid rtl tb logic-bench logic-flow layout lint test conv conv-ends conv-tight offset-listing check signoff clean
 
-all: gmid rtl layout
+all: gmid rtl tb layout
 
 # SET-UP
 setup:
@@ -35,6 +35,22 @@ rtl: build/rtl/mocza_ctrl_n128.vvp build/rtl/mocza_ctrl_n2048.vvp
 build/rtl/mocza_ctrl_n%.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s mocza_ctrl_cosim -P mocza_ctrl_cosim.NFINE=$* $(RTL)
+
+# TESTBENCHES OF THE CONTROL, AROUND THE ANALOG PATH'S MODEL
+TB_SOURCES := rtl/mocza_ctrl.sv model/mocza_analog.sv
+tb: build/tb/mocza_ctrl_tb.vvp build/tb/mocza_ctrl_reset_tb.vvp
+
+build/tb/%.vvp: tb/%.sv $(TB_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s $* $(TB_SOURCES) $<
+
+logic-bench: setup
+	$(PYTHON) benches/logic_bench.py
+
+# THE CONTROL THROUGH THE KIT'S OPENROAD FLOW, IN build/flow, ON 2 CORES
+logic-flow: setup
+	NUM_CORES=2 flow/run.sh $(CURDIR)/build/flow
+	$(PYTHON) benches/logic_flow.py --reuse
 
 # LAYOUT OF INT1
 layout: build/layout/int1.gds

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -41,7 +42,18 @@ def read_slack(text):
             found[kind] = float(values[0])
         except ValueError:
             raise ValueError(f"worst slack {kind} is not a number: {values[0]}") from None
+        # An infinite slack means that no path was timed.
+        if not math.isfinite(found[kind]):
+            raise ValueError(f"worst slack {kind} is {values[0]}: no path was timed")
     return found["max"], found["min"]
+
+
+def worst_slack(texts):
+    """Worst setup and hold slack over the corners' timing logs, given as {corner: text}."""
+    if set(texts) != set(CORNERS):
+        raise ValueError(f"timing logs of {sorted(texts)}, expected {sorted(CORNERS)}")
+    slacks = [read_slack(text) for text in texts.values()]
+    return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
 
 
 def read_power(text):
@@ -62,12 +74,12 @@ def judge(run):
     reports = run / REPORTS
     route = json.loads((reports / "5_2_route.json").read_text())
     finish = json.loads((reports / "6_report.json").read_text())
-    slacks = [read_slack((run / f"sta_{corner}.log").read_text()) for corner in CORNERS]
+    setup, hold = worst_slack({corner: (run / f"sta_{corner}.log").read_text() for corner in CORNERS})
     power = read_power((run / "power.log").read_text())
     return {
         "violations": count_violations(route, finish),
-        "setup_slack_ns": min(setup for setup, _ in slacks),
-        "hold_slack_ns": min(hold for _, hold in slacks),
+        "setup_slack_ns": setup,
+        "hold_slack_ns": hold,
         "routed_power_uw": power["vectorless"] * 1e6,
         "routed_power_every_net_uw": power["every_net"] * 1e6,
     }
