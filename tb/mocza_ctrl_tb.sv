@@ -80,7 +80,6 @@ module mocza_ctrl_tb;
     logic last_q;                               // Q taken after the previous integration
     logic sample_rst1, sample_rst2, sample_hs, sample_chop;  // held in the sampling phase before this integration
     real estimate;                              // fine result in units
-    logic conversion_valid;                     // began after a reset release, none in progress at reset
     int  results;
     real result_units[$];
     int  result_k[$];
@@ -91,7 +90,6 @@ module mocza_ctrl_tb;
         conversion = 0;
         sar = 0;
         fine_ones = 0;
-        conversion_valid = 1'b1;
     endtask
 
     always @(posedge ph1) begin
@@ -175,18 +173,15 @@ module mocza_ctrl_tb;
                   $sformatf("chop %b in conversion %0d", sample_chop, conversion));
 
         if (cycle == LAST) begin
-            if (conversion_valid) begin
-                estimate = (range_low + (range_high - range_low) * real'(fine_ones) / NFINE) / 2.0;
-                result_units.push_back(estimate);
-                result_k.push_back(expected_k);
-                result_half.push_back(expected_half);
-                results++;
-            end
+            estimate = (range_low + (range_high - range_low) * real'(fine_ones) / NFINE) / 2.0;
+            result_units.push_back(estimate);
+            result_k.push_back(expected_k);
+            result_half.push_back(expected_half);
+            results++;
             cycle = 0;
             conversion++;
             sar = 0;
             fine_ones = 0;
-            conversion_valid = 1'b1;
         end else begin
             cycle++;
         end
@@ -244,7 +239,6 @@ module mocza_ctrl_tb;
     real reset_units;
 
     initial begin
-        string label;
         if ($test$plusargs("vcd")) begin
             $dumpfile("mocza_ctrl_tb.vcd");
             $dumpvars(0, mocza_ctrl_tb);
@@ -266,6 +260,16 @@ module mocza_ctrl_tb;
         convert(0.778, "k = 63, half 0");
         convert(0.795, "+0.795 V (k = 63, half 1)");
         convert(0.8, "+0.8 V (k = 63, half 1)");
+
+        // TWO CONVERSIONS WITHOUT CHOPPING
+        vin = -0.3123;
+        reset_control();
+        wait_conversions(2);
+        for (int i = 0; i < 2; i++)
+            check($abs(result_units[i] - (vin / UNIT_V + 32.0)) < FINE_TOL,
+                  $sformatf("unchopped conversion %0d of two", i + 1));
+        $display("unchopped pair           vin = %+0.5f V  results %8.4f and %8.4f units",
+                 vin, result_units[0], result_units[1]);
 
         // CHOPPED PAIR
         chop_en = 1'b1;
@@ -313,7 +317,7 @@ module mocza_ctrl_tb;
 
     // A hang is a failure too.
     initial begin
-        #(PERIOD * (NFINE + 8) * 30);
+        #(PERIOD * (NFINE + 8) * 32);
         $display("FAIL: the testbench timed out");
         $display("checks = %0d", checks + 1);
         $display("failures = %0d", failures + 1);
