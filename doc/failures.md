@@ -104,6 +104,20 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   dips while its precharge shares charge with the input pair's drains. Set and clear were gated by the strobe, one
   inverter ahead of the reset; that margin proved too small (above).
 
+## Control testbench and flow
+
+Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in `model/mocza_analog.sv`) and
+`signoff sim signoff/mocza.toml logic_flow --corner tt`, 2026-12-21.
+
+- **int2 in reset in the last fine integration.** The first run of the testbench counted 20 failures, one in the
+  last fine integration (2048) of every conversion: the control sets RST2 as that integration begins, because the
+  reset cycle follows it. The decision after the last integration is not used, so the control was right and the
+  testbench's rule was not. The testbench now requires int2 free in fine integrations 1 to N - 1.
+- **A chop toggle that no check could see.** Each conversion at a chosen input starts from its own reset, so a
+  control that toggled CHOP at the end of every conversion, whatever chop_en said, passed the testbench with 0
+  failures (a patched copy of `rtl/mocza_ctrl.sv`). Two unchopped conversions now run back to back, and the same
+  patch gives 2056 failures.
+
 ## Comparator and phase generator
 
 - The clkgen bench took 53 s: `tran 1n` capped the step at 1 ns (45k points). Fixed with `tran 10n` (10 s).
