@@ -74,8 +74,8 @@ make check    # builds everything, runs the tests and the whole sign-off, prints
 runs one conversion at the CI deck's step control and at a tighter one (charge tolerance 1e-15, truncation tolerance 1)
 and compares k, the half bit and every fine bit; `make offset-listing` lists each offset sample's DAC share and
 remainder; `make layout` draws int1; `make logic-bench` runs the control's testbench and reset test in Icarus, and
-`make logic-flow` takes the control through the kit's OpenROAD flow in `build/flow`. `.ci/run` installs the Debian packages the tests use and runs `make check`. The
-project needs these tools on the path: ngspice 45 (with d_cosim and the Icarus shim), Icarus Verilog, Yosys with
+`make logic-flow` takes the control through the kit's OpenROAD flow in `build/flow`. `.ci/run` installs the Debian
+packages the tests use and runs `make check`. The project needs these tools on the path: ngspice 45 (with d_cosim and the Icarus shim), Icarus Verilog, Yosys with
 read_slang, Verilator (lint), KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with NumPy and
 gdstk, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under
