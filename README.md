@@ -71,15 +71,15 @@ make check    # builds everything, runs the tests and the whole sign-off, prints
 ```
 
 `make conv VIN_FRAC=-0.7` converts another input; `make conv-ends` runs the conversions at +-0.79 V; `make conv-tight`
-runs one conversion at the CI deck's step control and at a tighter one (charge tolerance 1e-15, truncation tolerance 1)
-and compares k, the half bit and every fine bit; `make offset-listing` lists each offset sample's DAC share and
+runs one conversion at the CI deck's step control and at a tighter one (charge tolerance 1e-15, truncation tolerance
+1) and compares k, the half bit and every fine bit; `make offset-listing` lists each offset sample's DAC share and
 remainder; `make layout` draws int1; `make logic-bench` runs the control's testbench and reset test in Icarus, and
 `make logic-flow` takes the control through the kit's OpenROAD flow in `build/flow`. `.ci/run` installs the Debian
-packages the tests use and runs `make check`. The project needs these tools on the path: ngspice 45 (with d_cosim and the Icarus shim), Icarus Verilog, Yosys with
-read_slang, Verilator (lint), KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with NumPy and
-gdstk, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under
-`$PDK_ROOT` (`/opt/pdk`).
+packages the tests use and runs `make check`. The project needs these tools on the path: ngspice 45 (with d_cosim and
+the Icarus shim), Icarus Verilog, Yosys with read_slang, Verilator (lint), KLayout's Python module, Magic and Netgen
+(through `signoff`), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with NumPy and gdstk, GNU make, and
+`signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that all that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT` (`/opt/pdk`).
 
 Run times on this machine (8 cores), in the CI run: the whole CI took 64 min, with 359 core-minutes of user and
 system time, against 200. A conversion takes about 171,000 Newton iterations at about 12 ms each (ff_hot, +60 %: 44 min
