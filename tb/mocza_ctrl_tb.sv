@@ -245,24 +245,26 @@ module mocza_ctrl_tb;
         end
 
         // SAR AND HALF-LSB STEP AT CHOSEN INPUTS
-        convert(-0.7 * 0.8, "-70 % of full scale");
-        convert(0.05 * 0.8, "+5 % of full scale");
-        convert(0.6 * 0.8, "+60 % of full scale");
-        convert(0.304, "+0.3 V");
-        convert(-0.0061, "just below mid-scale");
-        convert(0.0165, "above k + 0.5");
+        // Each lies a quarter unit (6.25 mV) or more from every decision level, so that a model's comparator
+        // offset and noise leave its codes as they are.
+        convert(-0.55625, "near -70 % of full scale");
+        convert(0.04375, "near +5 % of full scale");
+        convert(0.48125, "near +60 % of full scale");
+        convert(0.30625, "near +0.3 V");
+        convert(-0.00625, "just below mid-scale");
+        convert(0.01875, "above k + 0.5");
 
         // R5: BOTH ENDS WITH BOTH HALF BITS
         convert(-0.8, "-0.8 V (k = 0, half 0)");
-        convert(-0.797, "k = 0, half 0");
-        convert(-0.785, "k = 0, half 1");
+        convert(-0.79375, "k = 0, half 0");
+        convert(-0.78125, "k = 0, half 1");
         convert(-0.795, "-0.795 V");
-        convert(0.778, "k = 63, half 0");
+        convert(0.78125, "k = 63, half 0");
         convert(0.795, "+0.795 V (k = 63, half 1)");
         convert(0.8, "+0.8 V (k = 63, half 1)");
 
         // TWO CONVERSIONS WITHOUT CHOPPING
-        vin = -0.3123;
+        vin = -0.30625;
         reset_control();
         wait_conversions(2);
         for (int i = 0; i < 2; i++)
@@ -273,7 +275,7 @@ module mocza_ctrl_tb;
 
         // CHOPPED PAIR
         chop_en = 1'b1;
-        vin = 0.1234;
+        vin = 0.11875;
         reset_control();
         wait_conversions(3);
         check($abs(result_units[0] - (vin / UNIT_V + 32.0)) < FINE_TOL, "chop: first conversion of the pair");
@@ -287,7 +289,7 @@ module mocza_ctrl_tb;
 
         // RESET IN THE MIDDLE OF A CONVERSION
         // It falls 3.1 us into PH2 of fine cycle 700 and rises 1.5 cycles later, in PH1.
-        vin = 0.2075;
+        vin = 0.20625;
         reset_control();
         chop_en = 1'b1;
         wait_conversions(1);
