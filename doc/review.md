@@ -13,7 +13,7 @@ their schematics. The model is not built.
 | R1 comparator timing | Closed in the circuit and the control | The comparator holds Q in a set-reset latch for the cycle (comp_decide in the CI run: Q held through the reset half in all 20 samples at tt; its other corners were run only on the earlier comparator, before the reset delay). The control takes Q into a register as PH1 rises, one non-overlap gap after the strobe, moves its state as PH1 falls, and the bit decided after integration n steers integration n+1; the tests of the conversion bench's reader check this on the logic in d_cosim (`tests/test_conv.py`, a comparator that flips every cycle gives alternating fine bits). The logic bench (`signoff sim signoff/mocza.toml logic_bench`, 2026-12-21, around the ideal analog path until the model lands) checks in every fine integration of 21 conversions that the level follows the Q taken after the integration before: 0 failures. |
 | R2 half unit in the N half | Closed | dac_charge (`signoff sim signoff/mocza.toml dac_charge` at each corner, 2026-12-19; no row runs it in CI): HS = HI moves about 1e-4 of a unit, HI alone +0.500 unit and HS alone -0.500 unit in each half, at tt, ss_cold and ff_hot. The offset row's samples span -230 .. 309 uV at ss_cold and ff_hot. |
 | R3 int1 common-mode loop | Built; its 2048-cycle record is still to run | int1 has a passive switched-capacitor common-mode loop (four 1.6 pF capacitors) sized to hold 0.6 V +- 25 mV of input common mode within +-50 mV. conv prints int1's output common mode: peaks of 57.7 mV (tt, -70 %) and 79.5 mV (ff_hot, +60 %) from VCM during the fine cycles, in the two conversions that ran through, over the 50 mV it was sized for. The 2048-cycle record at ss_cold and ff_hot is pending. |
-| R4 resets | Closed in the control | The control clears int1 in the PH1 of cycles 0 to 8 and holds int2 in reset until fine cycle 1, which the logic bench checks in every integration (0 failures, 2026-12-21); the logic fault, int2 let out of reset at the half-LSB step, gives 20. The conversions at -70 %, +5 % and +60 % of full scale run in CI; of the tt ones only -70 % ran through (39.7 ppm). |
+| R4 resets | Closed in the control | The control clears int1 in the PH1 of cycles 0 to 8 and holds int2 in reset until fine cycle 1, which the logic bench checks in every integration (0 failures, 2026-12-21); the logic fault, int2 let out of reset at the half-LSB step, gives 22. The conversions at -70 %, +5 % and +60 % of full scale run in CI; of the tt ones only -70 % ran through (39.7 ppm). |
 | R5 end ranges | Closed in the control and decimator; sweeps to come | The half unit centres the ranges at -0.5 .. 1.5 and 62.5 .. 64.5 (the logic bench at k = 0 and 63 with both half bits, +-0.795 V and +-0.8 V, `tests/test_decimate.py`, and the reader tests with a comparator stuck high and low, which give k = 63 with the top range and k = 0 with the bottom range). The model_inl sweep is pending; the +-0.79 V transistor conversions (`make conv-ends`) both stopped with "timestep too small" (pending row conv_ends). |
 | R6 offset budget | Rows run; int1's share is over its budget | The offset bench counts one integration at zero input with all 130 units, the chopper and mismatch, and prints each sample's DAC share (from the units' own capacitances) and the remainder. `make offset-listing` (2026-12-20, `doc/offset_listing.md`): DAC share sigma 98.4 uV over the 20 seeds, int1's share 22.9 uV (ss_cold) and 43.8 uV (ff_hot), over the 20 uV budget; 2 of 40 samples over 250 uV, both sample 16, whose DAC share alone is 251.7 uV. |
 | R7 CI time | Missed; recorded | 1,157 transistors (budget 2,500). In the CI run 21:00 a conversion took 37 to 47 min of one core (171,000 to 215,000 Newton iterations at about 12 ms), against 10 min; an offset run 89 to 130 s against 1 min (50 to 93 s in `make offset-listing`); the whole CI 64 min and 359 core-minutes against 200 (README; pending rows conv_runtime, offset_runtime, ci_runtime). Earlier: 53 and 61 min a conversion in the CI run of 03:32. |
