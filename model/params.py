@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""Parameters of Mocza's real-number model, simulated at the bench's own corner and sample.
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, whose cells are the leaf blocks, and runs in the bench's
+folder. Nothing is kept between benches: each call simulates again.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+PERIOD = 1 / 51.2e3
+UNITS = 64
+
+# Wire loads on each summing node in spice/dac.spice (60 fF) and spice/mocza.spice (40 fF)
+TOP_PARASITIC = 100e-15
+# Non-overlap gap of clkgen at tt (clkgen_gaps bench); the model waits it after PH1 falls
+GAP = 24e-9
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """The signoff variables that every deck needs."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vrefp": float(os.environ["SIGNOFF_VREFP"]),
+            "vrefn": float(os.environ["SIGNOFF_VREFN"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"the signoff environment is incomplete: {error}") from error
+
+
+def run(folder, name, text):
+    """Runs one deck in batch mode and returns its output; any ngspice error fails."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines()
+              if re.search(r"(?i)^\s*error|timestep too small|aborted|no convergence", line)]
+    if done.returncode or errors:
+        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(errors[:3]) or 'see ' + name + '.log'}")
+    return output
+
+
+def values(output, names):
+    """Numbers printed as 'name = value'; every name must be there, and finite."""
+    found = {}
+    for name, text in re.findall(r"(?m)^\s*([\w.\[\]]+)\s*=\s*([-+\d.eE]+)\s*$", output):
+        found[name.lower()] = text
+    result = {}
+    for name in names:
+        if name.lower() not in found:
+            raise SimulationError(f"ngspice printed no {name}")
+        value = float(found[name.lower()])
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        result[name] = value
+    return result
+
+
+def preamble(env, title, klu=True):
+    return f"""* {title}
+.include "{env['header']}"
+.include "{env['netlist']}"
+.options {'klu ' if klu else ''}gmin=1e-12
+"""
+
+
+# CAPACITORS AND COMPARATOR OFFSET
+# One deck draws the sample: every block as the converter holds it, sources for the phases (PH1 held high), the
+# comparator's inputs from a source of their own. After op each cap_cmim core is read; a DC sweep of the
+# comparator's input then finds where its preamplifier's outputs cross, with the latch in reset.
+
+SWEEP_MV = 8.0                                  # comparator input range, each side
+SWEEP_STEP_MV = 1.0
+
+
+def capacitor_names():
+    names = {}
+    for i in range(UNITS):
+        names[f"unit_p{i}"] = f"@c.xdac.xunit_p{i}.xcunit.c1[capacitance]"
+        names[f"unit_n{i}"] = f"@c.xdac.xunit_n{i}.xcunit.c1[capacitance]"
+    names["half_p"] = "@c.xdac.xhalf_p.xchalf.c1[capacitance]"
+    names["half_n"] = "@c.xdac.xhalf_n.xchalf.c1[capacitance]"
+    for part in ("int1_p1", "int1_p2", "int2_p", "int1_n1", "int1_n2", "int2_n"):
+        names[f"add_{part}"] = f"@c.xdac.xcadd_{part}.c1[capacitance]"
+    for i in range(1, 5):
+        for half in "pn":
+            names[f"cs2_{half}{i}"] = f"@c.xint2.xcs_{half}{i}.c1[capacitance]"
+            names[f"ci2_{half}{i}"] = f"@c.xint2.xci_{half}{i}.c1[capacitance]"
+    return names
+
+
+def subcircuit(netlist, name):
+    """The lines of one subcircuit of a netlist, continuation lines joined."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside:
+            if words[0].startswith("+") and lines:
+                lines[-1] += " " + line.strip()[1:]
+            else:
+                lines.append(line.split(";")[0].strip())
+    raise SimulationError(f"the netlist has no subcircuit {name}")
+
+
+def int1_capacitors(netlist):
+    """int1's capacitors on its summing nodes, from its schematic or its extraction: the cap_cmim instances (read after
+    op) and the wire capacitances (their values), sorted by what they do for each half."""
+    kit, wires = [], []
+    for line in subcircuit(netlist, "int1"):
+        words = line.split()
+        ends = {words[1], words[2]} if len(words) > 3 else set()
+        if len(words) > 3 and words[0][0] in "Xx" and words[3].lower() == "cap_cmim":
+            kit.append((words[0].lower(), ends))
+        elif len(words) > 3 and words[0][0] in "Cc":
+            wires.append((float(words[3].replace("f", "e-15").replace("p", "e-12")), ends))
+    roles = {}
+    for half, other in (("p", "n"), ("n", "p")):
+        summing, output = f"SUM{half.upper()}", f"OUT{half.upper()}"
+        roles[f"ci_{half}"] = {"kit": [n for n, e in kit if e == {summing, output}],
+                               "wire": sum(c for c, e in wires if e == {summing, output})}
+        roles[f"ccm_{half}"] = {"kit": [n for n, e in kit if summing in e and e & {"cmp", "cmn"}],
+                                "wire": 0.0}
+        roles[f"wire_{half}"] = {"kit": [],
+                                 "wire": sum(c for c, e in wires if summing in e and len(e) == 2 and output not in e)}
+    if not roles["ci_p"]["kit"] or not roles["ci_n"]["kit"] or not roles["ccm_p"]["kit"]:
+        raise SimulationError("int1's integrating or common-mode capacitors are not found in the netlist")
+    return roles
+
+
+def sample_deck(env, int1_roles):
+    names = capacitor_names()
+    for role, parts in int1_roles.items():
+        for instance in parts["kit"]:
+            names[f"{role}__{instance}"] = f"@c.xint1.{instance}.c1[capacitance]"
+    prints = "\n".join(f"let {key} = {path}\necho \"{key} = $&{key}\"" for key, path in names.items())
+    middle = env["vdd"] / 2
+    low = " ".join(["sel_low"] * 32)
+    high = " ".join(["sel_high"] * 32)
+    return preamble(env, "model parameters: the sample's capacitors and comparator offset") + f"""
+* SUPPLY, REFERENCES AND INPUT AT MID-SCALE
+Vdd vdd 0 {{vdd}}
+Vrefp vrefp_source 0 {{vrefp}}
+Rrefp vrefp_source vrefp 100
+Vrefn vrefn_source 0 {{vrefn}}
+Rrefn vrefn_source vrefn 100
+Vinp vinp 0 {{(vrefp + vrefn)/2}}
+Vinn vinn 0 {{(vrefp + vrefn)/2}}
+
+* PHASES HELD IN PH1, SELECT AT MID-SCALE
+Vph1 ph1 0 {{vdd}}
+Vph1b ph1b 0 0
+Vph1e ph1e 0 {{vdd}}
+Vph2 ph2 0 0
+Vph2b ph2b 0 {{vdd}}
+Vph2e ph2e 0 0
+Vstrobe strobe 0 0
+Vsel_high sel_high 0 {{vdd}}
+Vsel_low sel_low 0 0
+
+Xbias vdd 0 ib_int1 ib_int2 ib_comp vcm bias
+Xdac vdd 0 vinp vinn vrefp vrefn vcm sump sumn
++ {low} {high}
++ sel_low sel_low sel_low ph1 ph1b ph1e ph2 ph2b ph2e int1p int1n int2p int2n addp addn dac
+Xint1 vdd 0 sump sumn int1p int1n ib_int1 vcm ph1 ph1e ph2 ph2e sel_high int1
+Xint2 vdd 0 int1p int1n int2p int2n ib_int2 vcm ph1 ph1e ph2 ph2e sel_high int2
+
+* COMPARATOR ON ITS OWN INPUTS
+.param offset = 0
+Vcomp_p comp_p 0 {{vdd/2 + offset/2}}
+Vcomp_n comp_n 0 {{vdd/2 - offset/2}}
+Xcomp vdd 0 comp_p comp_n strobe ib_comp q comp
+
+.control
+op
+{prints}
+dc Vcomp_p {middle - SWEEP_MV * 1e-3:.6f} {middle + SWEEP_MV * 1e-3:.6f} {SWEEP_STEP_MV * 1e-3:.6f}
+let preamp = v(xcomp.out2p) - v(xcomp.out2n)
+meas dc comp_cross find v(comp_p) when preamp=0 cross=1
+let comp_offset = {middle:.6f} - comp_cross
+echo "comp_offset = $&comp_offset"
+.endc
+.end
+"""
+
+
+def sample(env):
+    """Unit, half-unit, adder, int1 and int2 capacitors, and the comparator's offset, of this sample."""
+    roles = int1_capacitors(Path(env["netlist"]).read_text())
+    deck = sample_deck(env, roles)
+    output = run(env["folder"], "model_sample", deck)
+    wanted = re.findall(r'echo "(\w+) = ', deck)
+    found = values(output, wanted)
+    for role, parts in roles.items():
+        found[role] = parts["wire"] + sum(found[f"{role}__{instance}"] for instance in parts["kit"])
+    for key in ("unit_p0", "unit_n63", "half_p", "ci_p", "ci_n", "add_int1_p1", "cs2_p1"):
+        if not 1e-14 < found[key] < 1e-11:
+            raise SimulationError(f"{key} reads {found[key]} F")
+    return found
+
+
+
+# INT1: GAIN CURVE, REACH AND SETTLING
+# int1 with its bias, auto-zeroed and cleared in cycle 0, then one integration a cycle from a DAC stand-in of 64.5
+# units, which asks each output for the moves of STAIR (per half, V): the first and last drive it past its reach,
+# the middle ones step it across its range. The gain between two integrations is the differential output's change
+# over the summing nodes' change from their auto-zero levels, taken at the mean output of the two; the outputs'
+# extremes are the reach. The middle step's settling to 0.1 % gives int1's time constant.
+
+STAIR = [-0.7, 0.45, 0.25, 0.25, 0.7]
+SETTLE_STEP = 3
+STAIR_RATIO = 6.45 / 3.3                        # Cs / Ci, to size the stand-in's steps
+EDGE = 3e-9
+START = 0.2e-6
+WIDTH1 = 9.7e-6
+STAIR_PERIOD = 19.53e-6
+
+
+def stair_deck(env):
+    vdd = env["vdd"]
+    middle = vdd / 2
+    steps = [-move / STAIR_RATIO for move in STAIR]
+    points_p, points_n, level = [(0, middle)], [(0, middle)], 0.0
+    for cycle, step in enumerate(steps, start=1):
+        edge = START + WIDTH1 + cycle * STAIR_PERIOD + 35e-9
+        points_p.append((edge, middle + level))
+        points_n.append((edge, middle - level))
+        level += step
+        points_p.append((edge + EDGE, middle + level))
+        points_n.append((edge + EDGE, middle - level))
+    pwl_p = " ".join(f"{t:.9g} {v:.6f}" for t, v in points_p)
+    pwl_n = " ".join(f"{t:.9g} {v:.6f}" for t, v in points_n)
+    cycles = len(steps)
+    stop = START + (cycles + 1) * STAIR_PERIOD
+    measures = []
+    for cycle in range(1, cycles + 1):
+        az = START + WIDTH1 + cycle * STAIR_PERIOD - 20e-9
+        end = START + (cycle + 1) * STAIR_PERIOD - 0.2e-6
+        for node in ("sump", "sumn"):
+            measures.append(f"meas tran az_{node}_{cycle} find v({node}) at={az:.9g}")
+            measures.append(f"meas tran end_{node}_{cycle} find v({node}) at={end:.9g}")
+        for node in ("outp", "outn"):
+            measures.append(f"meas tran end_{node}_{cycle} find v({node}) at={end:.9g}")
+    settle_from = START + WIDTH1 + SETTLE_STEP * STAIR_PERIOD + 35e-9
+    settle_end = START + (SETTLE_STEP + 1) * STAIR_PERIOD - 0.2e-6
+    settle_start = START + WIDTH1 + SETTLE_STEP * STAIR_PERIOD - 20e-9
+    echoes = "\n".join(f'echo "{name} = $&{name}"' for name in (line.split()[2] for line in measures))
+    return preamble(env, "model parameters: int1's gain curve, reach and settling") + f"""
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 ibias ib_int2 ib_comp vcm bias
+Xload_int2 ib_int2 ib_int2 0 0 sg13_lv_nmos w=1.5u l=8u ng=3
+Xload_comp ib_comp ib_comp 0 0 sg13_lv_nmos w=1.5u l=8u ng=3
+
+* PHASES: the run opens in PH1; PH1 falls 5 ns after PH1E, PH2 rises after a 30 ns gap
+Vph1e ph1e_source 0 pulse({{vdd}} 0 {START + WIDTH1:.9g} {EDGE} {EDGE} {STAIR_PERIOD - WIDTH1 - EDGE:.9g} {STAIR_PERIOD})
+Vph1 ph1_source 0 pulse({{vdd}} 0 {START + WIDTH1 + 5e-9:.9g} {EDGE} {EDGE} {STAIR_PERIOD - WIDTH1 - EDGE - 5e-9:.9g} {STAIR_PERIOD})
+Vph2 ph2_source 0 pulse(0 {{vdd}} {START + WIDTH1 + 35e-9:.9g} {EDGE} {EDGE} {STAIR_PERIOD - WIDTH1 - 70e-9:.9g} {STAIR_PERIOD})
+Vrst rst_source 0 pwl(0 {{vdd}} {START + WIDTH1 + 100e-9:.9g} {{vdd}} {START + WIDTH1 + 100e-9 + EDGE:.9g} 0)
+Rph1e ph1e_source ph1e 500
+Rph1 ph1_source ph1 500
+Rph2 ph2_source ph2 500
+Rph2e ph2_source ph2e 500
+Rrst rst_source rst 500
+
+* DAC STAND-IN: 64.5 units as one kit capacitor a half
+Vdac_p dac_p_source 0 pwl({pwl_p})
+Vdac_n dac_n_source 0 pwl({pwl_n})
+Rdac_p dac_p_source dac_p 500
+Rdac_n dac_n_source dac_n 500
+Xcdac_p sump dac_p cap_cmim w=65.55u l=65.55u
+Xcdac_n sumn dac_n cap_cmim w=65.55u l=65.55u
+
+* NEXT STAGES: int2 sampling 0.4 pF and adder 0.2 pF
+Cload_p outp 0 0.6p
+Cload_n outn 0 0.6p
+
+Xdut vdd 0 sump sumn outp outn ibias vcm ph1 ph1e ph2 ph2e rst int1
+
+.control
+save v(outp) v(outn) v(sump) v(sumn)
+tran 50n {stop:.9g} 0 500n
+{chr(10).join(measures)}
+meas tran settle_start_p find v(outp) at={settle_start:.9g}
+meas tran settle_start_n find v(outn) at={settle_start:.9g}
+meas tran settle_final_p find v(outp) at={settle_end:.9g}
+meas tran settle_final_n find v(outn) at={settle_end:.9g}
+let tolerance_p = 1e-3*abs(settle_final_p - settle_start_p)
+let tolerance_n = 1e-3*abs(settle_final_n - settle_start_n)
+let error_p = abs(v(outp) - settle_final_p) - tolerance_p
+let error_n = abs(v(outn) - settle_final_n) - tolerance_n
+meas tran settle_last_p when error_p=0 cross=last from={settle_from:.9g} to={settle_end:.9g}
+meas tran settle_last_n when error_n=0 cross=last from={settle_from:.9g} to={settle_end:.9g}
+let settle_p = settle_last_p - {settle_from:.9g}
+let settle_n = settle_last_n - {settle_from:.9g}
+echo "settle_p = $&settle_p"
+echo "settle_n = $&settle_n"
+{echoes}
+.endc
+.end
+"""
+
+
+def main():
+    env = environment()
+    what = sys.argv[1:] or ["sample"]
+    if "stair" in what:
+        output = run(env["folder"], "model_stair", stair_deck(env))
+        print(output[-3000:])
+    if "sample" in what:
+        found = sample(env)
+        for key in ("unit_p0", "unit_n0", "half_p", "ci_p", "ci_n", "ccm_p", "wire_p", "wire_n", "comp_offset"):
+            print(f"{key} = {found[key]:.6e}")
+
+
+if __name__ == "__main__":
+    main()
