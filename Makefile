@@ -7,15 +7,16 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 RTL := rtl/mocza_ctrl.sv rtl/mocza_ctrl_cosim.sv
+MODEL := rtl/mocza_ctrl.sv model/mocza_analog.sv model/mocza_model_top.sv
 # the layout needs the klayout module, which the EDA Python has
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl layout lint test conv conv-ends conv-tight offset-listing check signoff clean
+.PHONY: all setup gmid rtl model layout lint test conv conv-ends conv-tight offset-listing check signoff clean
 
-all: gmid rtl layout
+all: gmid rtl model layout
 
 # SET-UP
 setup:
@@ -35,6 +36,13 @@ rtl: build/rtl/mocza_ctrl_n128.vvp build/rtl/mocza_ctrl_n2048.vvp
 build/rtl/mocza_ctrl_n%.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s mocza_ctrl_cosim -P mocza_ctrl_cosim.NFINE=$* $(RTL)
+
+# REAL-NUMBER MODEL AROUND THE SAME CONTROL
+model: build/model/mocza_model_n128.vvp build/model/mocza_model_n2048.vvp
+
+build/model/mocza_model_n%.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s mocza_model_top -P mocza_model_top.NFINE=$* $(MODEL)
 
 # LAYOUT OF INT1
 layout: build/layout/int1.gds

@@ -149,24 +149,22 @@ def int1_capacitors(netlist):
     return roles
 
 
-def sample_deck(env, int1_roles):
-    names = capacitor_names()
-    for role, parts in int1_roles.items():
-        for instance in parts["kit"]:
-            names[f"{role}__{instance}"] = f"@c.xint1.{instance}.c1[capacitance]"
-    prints = "\n".join(f"let {key} = {path}\necho \"{key} = $&{key}\"" for key, path in names.items())
-    middle = env["vdd"] / 2
+def circuit(env):
+    """The blocks as the converter holds them in PH1, with the select lines at mid-scale and the comparator on a
+    source of its own."""
     low = " ".join(["sel_low"] * 32)
     high = " ".join(["sel_high"] * 32)
-    return preamble(env, "model parameters: the sample's capacitors and comparator offset") + f"""
+    return f"""
 * SUPPLY, REFERENCES AND INPUT AT MID-SCALE
 Vdd vdd 0 {{vdd}}
 Vrefp vrefp_source 0 {{vrefp}}
 Rrefp vrefp_source vrefp 100
 Vrefn vrefn_source 0 {{vrefn}}
 Rrefn vrefn_source vrefn 100
-Vinp vinp 0 {{(vrefp + vrefn)/2}}
-Vinn vinn 0 {{(vrefp + vrefn)/2}}
+Vinp vinp_source 0 dc {{(vrefp + vrefn)/2}} ac 1
+Rinp vinp_source vinp 1k
+Vinn vinn_source 0 {{(vrefp + vrefn)/2}}
+Rinn vinn_source vinn 1k
 
 * PHASES HELD IN PH1, SELECT AT MID-SCALE
 Vph1 ph1 0 {{vdd}}
@@ -183,15 +181,24 @@ Xbias vdd 0 ib_int1 ib_int2 ib_comp vcm bias
 Xdac vdd 0 vinp vinn vrefp vrefn vcm sump sumn
 + {low} {high}
 + sel_low sel_low sel_low ph1 ph1b ph1e ph2 ph2b ph2e int1p int1n int2p int2n addp addn dac
-Xint1 vdd 0 sump sumn int1p int1n ib_int1 vcm ph1 ph1e ph2 ph2e sel_high int1
+Xint1 vdd 0 sump sumn int1p int1n ib_int1 vcm ph1 ph1e ph2 ph2e sel_low int1
 Xint2 vdd 0 int1p int1n int2p int2n ib_int2 vcm ph1 ph1e ph2 ph2e sel_high int2
 
 * COMPARATOR ON ITS OWN INPUTS
-.param offset = 0
-Vcomp_p comp_p 0 {{vdd/2 + offset/2}}
-Vcomp_n comp_n 0 {{vdd/2 - offset/2}}
+Vcomp_p comp_p 0 dc {{vdd/2}} ac 1
+Vcomp_n comp_n 0 {{vdd/2}}
 Xcomp vdd 0 comp_p comp_n strobe ib_comp q comp
+"""
 
+
+def sample_deck(env, int1_roles):
+    names = capacitor_names()
+    for role, parts in int1_roles.items():
+        for instance in parts["kit"]:
+            names[f"{role}__{instance}"] = f"@c.xint1.{instance}.c1[capacitance]"
+    prints = "\n".join(f"let {key} = {path}\necho \"{key} = $&{key}\"" for key, path in names.items())
+    middle = env["vdd"] / 2
+    return preamble(env, "model parameters: the sample's capacitors and comparator offset") + circuit(env) + f"""
 .control
 op
 {prints}
@@ -219,6 +226,73 @@ def sample(env):
             raise SimulationError(f"{key} reads {found[key]} F")
     return found
 
+
+# NOISE
+# .noise of the same circuit held in PH1 (KLU off: it breaks .noise), integrated from NOISE_LOW, below which
+# int1's auto-zero and the chopper take the noise away, to NOISE_HIGH. Noiseless observers in the bench form the
+# quantities that a sample freezes, each referred to the differential input:
+# - sampled: the charge on each summing node as PH1E opens, over Cs (the units' bottom plates, Ccm and the wire);
+# - offset: int1's auto-zero level on Cc, the mean of its two gates less the summing node, times the noise gain
+#   (Cs + Ci + Ccm + wire) / Cs of the integration;
+# - bottom: one unit's bottom plate, whose kT/C the rail switches leave on every unit as PH2E opens.
+# The comparator's is its input-referred noise up to NOISE_HIGH.
+NOISE_LOW = 10e3
+NOISE_HIGH = 10e9
+
+
+def observers(nominal):
+    """B-source lines of the observers, from the nominal capacitances of the netlists."""
+    cs = UNITS * nominal["unit"] + nominal["half"]
+    lines = []
+    for half in "pn":
+        summing = f"v(sum{half})"
+        bottoms = " + ".join(f"v(xdac.xunit_{half}{i}.bottom)" for i in range(UNITS))
+        lines.append(f"Bsampled_{half} sampled_{half} 0 v = ({UNITS * nominal['unit']:.6e} * {summing} - "
+                     f"{nominal['unit']:.6e} * ({bottoms}) + {nominal['ccm']:.6e} * ({summing} - v(xint1.cm{half}))"
+                     f" + {nominal['wire']:.6e} * {summing}) / {cs:.6e}")
+        gain = (cs + nominal["ci"] + nominal["ccm"] + nominal["wire"]) / cs
+        lines.append(f"Boffset_{half} offset_{half} 0 v = {gain:.6f} * ((v(xint1.gn_{half}) + v(xint1.gp_{half}))/2"
+                     f" - {summing})")
+    return "\n".join(lines)
+
+
+def noise_deck(env, nominal):
+    analyses = []
+    for name, output in (("sampled", "v(sampled_p, sampled_n)"), ("offset", "v(offset_p, offset_n)"),
+                         ("bottom", "v(xdac.xunit_p0.bottom, xdac.xunit_n0.bottom)")):
+        analyses.append(f"""noise {output} Vinp dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}
+let noise_{name} = onoise_total
+echo "noise_{name} = $&noise_{name}\"""")
+    middle = env["vdd"] / 2
+    analyses.append(f"""noise v(xcomp.out2p, xcomp.out2n) Vcomp_p dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}
+let noise_preamp = onoise_total
+echo "noise_preamp = $&noise_preamp"
+dc Vcomp_p {middle - 0.5e-3:.6f} {middle + 0.5e-3:.6f} 1e-3
+let preamp = v(xcomp.out2p) - v(xcomp.out2n)
+let preamp_gain = (preamp[1] - preamp[0]) / 1e-3
+echo "preamp_gain = $&preamp_gain"
+""")
+    return (preamble(env, "model parameters: noise of the sampling network, int1 and the comparator", klu=False)
+            + circuit(env) + "\n* OBSERVERS\n" + observers(nominal)
+            + "\n.control\n" + "\n".join(analyses) + "\n.endc\n.end\n")
+
+
+def noise(env, capacitors):
+    """rms noise per integration at the differential input, and at the comparator's input."""
+    nominal = {"unit": sum(capacitors[f"unit_p{i}"] for i in range(UNITS)) / UNITS,
+               "half": capacitors["half_p"], "ccm": capacitors["ccm_p"], "ci": capacitors["ci_p"],
+               "wire": capacitors["wire_p"] + TOP_PARASITIC}
+    output = run(env["folder"], "model_noise", noise_deck(env, nominal))
+    found = values(output, ["noise_sampled", "noise_offset", "noise_bottom", "noise_preamp", "preamp_gain"])
+    if found["preamp_gain"] < 2:
+        raise SimulationError(f"the comparator's preamplifier has a gain of {found['preamp_gain']}")
+    found["noise_comparator"] = found["noise_preamp"] / found["preamp_gain"]
+    # int1's auto-zero level and its own noise in the integration, taken as equal; one unit's kT/C over 64 units
+    found["noise_int1"] = math.sqrt(2) * found["noise_offset"]
+    found["noise_transfer"] = found["noise_bottom"] / math.sqrt(UNITS)
+    found["input_noise"] = math.sqrt(found["noise_sampled"] ** 2 + found["noise_int1"] ** 2
+                                     + found["noise_transfer"] ** 2)
+    return found
 
 
 # INT1: GAIN CURVE, REACH AND SETTLING
@@ -321,16 +395,92 @@ echo "settle_n = $&settle_n"
 """
 
 
+def stair(env):
+    """int1's differential gain curve, its reach and the unsettled share of a step at the strobe."""
+    output = run(env["folder"], "model_stair", stair_deck(env))
+    cycles = len(STAIR)
+    names = ["settle_p", "settle_n"]
+    for cycle in range(1, cycles + 1):
+        names += [f"{kind}_{node}_{cycle}" for kind, node in
+                  (("az", "sump"), ("end", "sump"), ("az", "sumn"), ("end", "sumn"), ("end", "outp"), ("end", "outn"))]
+    found = values(output, names)
+    level = [found[f"end_outp_{c}"] - found[f"end_outn_{c}"] for c in range(1, cycles + 1)]
+    summing = [(found[f"end_sump_{c}"] - found[f"az_sump_{c}"]) - (found[f"end_sumn_{c}"] - found[f"az_sumn_{c}"])
+               for c in range(1, cycles + 1)]
+    curve = []
+    for first in range(cycles - 1):
+        moved = summing[first + 1] - summing[first]
+        if moved == 0:
+            raise SimulationError("the summing nodes did not move between two integrations")
+        curve.append(((level[first] + level[first + 1]) / 2, abs((level[first + 1] - level[first]) / moved)))
+    curve.sort()
+    settle = max(found["settle_p"], found["settle_n"])
+    if not 0 < settle < PERIOD / 2:
+        raise SimulationError(f"int1 settles in {settle} s")
+    constant = settle / math.log(1000)
+    return {"gain_curve": curve, "swing1_low": min(level), "swing1_high": max(level), "settle_s": settle,
+            "settle_error": math.exp(-(PERIOD / 2 - 2 * GAP) / constant)}
+
+
+# MODEL PARAMETERS
+ADDER_LOAD = 30e-15         # comparator input: dac.spice and mocza.spice wires of 10 fF each, and the gates
+INT2_SWING = 0.9            # int2's differential reach: its inverters' trip level less 0.15 V from each rail
+
+
+def extract(env, with_noise=True):
+    """Every parameter of mocza_analog.sv at this corner and sample, simulated here."""
+    capacitors = sample(env)
+    int1 = stair(env)
+    noise_figures = noise(env, capacitors) if with_noise else None
+
+    def mean(*keys):
+        return sum(capacitors[key] for key in keys) / len(keys)
+
+    weights = []
+    for half in "pn":
+        int1_side = capacitors[f"add_int1_{half}1"] + capacitors[f"add_int1_{half}2"]
+        int2_side = capacitors[f"add_int2_{half}"]
+        total = int1_side + int2_side + ADDER_LOAD
+        weights.append((int1_side / total, int2_side / total))
+    cs2 = sum(capacitors[f"cs2_{h}{i}"] for h in "pn" for i in range(1, 5))
+    ci2 = sum(capacitors[f"ci2_{h}{i}"] for h in "pn" for i in range(1, 5))
+    parameters = {
+        "vrefp": env["vrefp"], "vrefn": env["vrefn"],
+        "unit_p": [capacitors[f"unit_p{i}"] for i in range(UNITS)],
+        "unit_n": [capacitors[f"unit_n{i}"] for i in range(UNITS)],
+        "half_p": capacitors["half_p"], "half_n": capacitors["half_n"],
+        "top_parasitic": TOP_PARASITIC + mean("wire_p", "wire_n"),
+        "ci_p": capacitors["ci_p"], "ci_n": capacitors["ci_n"], "cm_load": mean("ccm_p", "ccm_n"),
+        "gain_level": [level for level, _ in int1["gain_curve"]],
+        "gain_value": [gain for _, gain in int1["gain_curve"]],
+        "swing1_low": int1["swing1_low"], "swing1_high": int1["swing1_high"],
+        "settle_error": int1["settle_error"],
+        "gain2": cs2 / ci2, "swing2": INT2_SWING,
+        "add1": (weights[0][0] + weights[1][0]) / 2, "add2": (weights[0][1] + weights[1][1]) / 2,
+        "comp_offset": capacitors["comp_offset"],
+        "comp_noise": noise_figures["noise_comparator"] if with_noise else 0.0,
+        "input_noise": noise_figures["input_noise"] if with_noise else 0.0,
+        "gap": GAP,
+    }
+    details = {"settle_us": int1["settle_s"] * 1e6}
+    if with_noise:
+        details.update({key: value for key, value in noise_figures.items()})
+    return parameters, details
+
+
 def main():
-    env = environment()
-    what = sys.argv[1:] or ["sample"]
-    if "stair" in what:
-        output = run(env["folder"], "model_stair", stair_deck(env))
-        print(output[-3000:])
-    if "sample" in what:
-        found = sample(env)
-        for key in ("unit_p0", "unit_n0", "half_p", "ci_p", "ci_n", "ccm_p", "wire_p", "wire_n", "comp_offset"):
-            print(f"{key} = {found[key]:.6e}")
+    """Prints this corner's parameters as JSON: params.py [--no-noise] [FILE]."""
+    import json
+    arguments = [a for a in sys.argv[1:] if a != "--no-noise"]
+    try:
+        parameters, details = extract(environment(), with_noise="--no-noise" not in sys.argv[1:])
+    except (OSError, ValueError, SimulationError) as error:
+        sys.exit(f"params: {error}")
+    text = json.dumps({"parameters": parameters, "details": details}, indent=1)
+    if arguments:
+        Path(arguments[0]).write_text(text)
+    else:
+        print(text)
 
 
 if __name__ == "__main__":
