@@ -145,7 +145,7 @@ module mocza_analog #(
     real noise, vin_p, vin_n;
     always @(negedge ph1) begin
         if (rose > 0) high_time = ($realtime - rose) * 1e-9;
-        noise = input_noise * gauss();
+        noise = input_noise > 0 ? input_noise * gauss() : 0.0;
         vin_p = chop ? vcm - (vin + noise) / 2 : vcm + (vin + noise) / 2;
         vin_n = chop ? vcm + (vin + noise) / 2 : vcm - (vin + noise) / 2;
         sample_p = vin_p;
@@ -166,45 +166,45 @@ module mocza_analog #(
         // STROBE as CLK rises, one gap before PH1
         #((high_time - 2 * gap) * 1e9);
         int1_sampled = int1_out;
-        q = (add1 * int1_out + add2 * int2_out + comp_offset + comp_noise * gauss()) > 0;
+        q = (add1 * int1_out + add2 * int2_out + comp_offset + (comp_noise > 0 ? comp_noise * gauss() : 0.0)) > 0;
     end
 
     // UNITS AT THE RAILS
     // Sums of C x rail over the units for a select word; the fine cycles alternate between two words, kept here.
-    logic [63:0] words [2];
-    real         rails_p [2], rails_n [2];
-    logic        cached [2];
-    bit          oldest;
+    logic [63:0] word_new, word_old;
+    real         rails_p_new, rails_n_new, rails_p_old, rails_n_old;
     real         total_p, total_n;
 
     initial begin
-        cached[0] = 1'b0;
-        cached[1] = 1'b0;
-        oldest = 1'b0;
+        word_new = 'x;
+        word_old = 'x;
     end
 
     task automatic selected(output real sum_p, output real sum_n);
-        for (int slot = 0; slot < 2; slot++)
-            if (cached[slot] && words[slot] === sel) begin
-                sum_p = rails_p[slot];
-                sum_n = rails_n[slot];
-                return;
+        if (sel === word_new) begin
+            sum_p = rails_p_new;
+            sum_n = rails_n_new;
+        end else if (sel === word_old) begin
+            sum_p = rails_p_old;
+            sum_n = rails_n_old;
+        end else begin
+            sum_p = 0;
+            sum_n = 0;
+            total_p = 0;
+            total_n = 0;
+            for (int i = 0; i < 64; i++) begin
+                sum_p += unit_p[i] * (sel[i] ? vrefp : vrefn);
+                sum_n += unit_n[i] * (sel[i] ? vrefn : vrefp);
+                total_p += unit_p[i];
+                total_n += unit_n[i];
             end
-        sum_p = 0;
-        sum_n = 0;
-        total_p = 0;
-        total_n = 0;
-        for (int i = 0; i < 64; i++) begin
-            sum_p += unit_p[i] * (sel[i] ? vrefp : vrefn);
-            sum_n += unit_n[i] * (sel[i] ? vrefn : vrefp);
-            total_p += unit_p[i];
-            total_n += unit_n[i];
+            word_old = word_new;
+            rails_p_old = rails_p_new;
+            rails_n_old = rails_n_new;
+            word_new = sel;
+            rails_p_new = sum_p;
+            rails_n_new = sum_n;
         end
-        words[oldest] = sel;
-        rails_p[oldest] = sum_p;
-        rails_n[oldest] = sum_n;
-        cached[oldest] = 1'b1;
-        oldest = ~oldest;
     endtask
 
     // PH2: CHARGE OF EACH HALF INTO ITS CI
