@@ -82,21 +82,28 @@ def read_records(text, fine):
     return records
 
 
+def run(program, work, parameter_file, inputs, seed):
+    """One run of the model top in a folder: the parameter file's text and the inputs in volts; returns the records'
+    text. A run that stops on the model's own checks fails."""
+    work = Path(work)
+    (work / "params.txt").write_text(parameter_file)
+    (work / "inputs.txt").write_text("".join(f"{value:.12e}\n" for value in inputs))
+    (work / "records.txt").unlink(missing_ok=True)
+    done = subprocess.run(["vvp", "-n", str(program), "+params=params.txt", "+inputs=inputs.txt",
+                           "+records=records.txt", f"+seed={int(seed)}"], cwd=work, capture_output=True, text=True)
+    said = done.stdout + done.stderr
+    if done.returncode or "FATAL" in said or "ERROR" in said or not (work / "records.txt").exists():
+        raise ModelError(f"the model run failed ({done.returncode}): {said[-500:]}")
+    return (work / "records.txt").read_text()
+
+
 def convert(parameters, inputs, fine=2048, seed=1, folder=None):
     """One chopped pair at each differential input in volts; returns the records, two an input."""
     if not inputs:
         raise ModelError("no input to convert")
     program = build(fine)
     with tempfile.TemporaryDirectory(dir=folder) as work:
-        work = Path(work)
-        (work / "params.txt").write_text(parameter_text(parameters))
-        (work / "inputs.txt").write_text("".join(f"{value:.12e}\n" for value in inputs))
-        done = subprocess.run(["vvp", "-n", str(program), "+params=params.txt", "+inputs=inputs.txt",
-                               "+records=records.txt", f"+seed={int(seed)}"],
-                              cwd=work, capture_output=True, text=True)
-        if done.returncode or "FATAL" in done.stdout + done.stderr or not (work / "records.txt").exists():
-            raise ModelError(f"the model run failed ({done.returncode}): {(done.stdout + done.stderr)[-500:]}")
-        records = read_records((work / "records.txt").read_text(), fine)
+        records = read_records(run(program, work, parameter_text(parameters), inputs, seed), fine)
     if len(records) != 2 * len(inputs):
         raise ModelError(f"the model wrote {len(records)} records for {len(inputs)} chopped pairs")
     return records
