@@ -125,11 +125,17 @@ def results(parameters, records, fine):
     return single, pairs
 
 
-def estimate(parameters, vin_frac, fine=2048, seed=1, folder=None):
-    """The chopped code estimate in volts for an input given as a fraction of full scale (+-span)."""
+def estimate(parameters, vin_frac, fine=2048, seed=1, folder=None, chopped=True):
+    """The code estimate in volts for an input given as a fraction of full scale (+-span): the chopped average of a
+    pair, or with chopped=False the first conversion alone (CHOP low), as a transistor conversion of conv runs it."""
     span = parameters["vrefp"] - parameters["vrefn"]
     records = convert(parameters, [vin_frac * span], fine, seed, folder)
-    return results(parameters, records, fine)[1][0]
+    single, pairs = results(parameters, records, fine)
+    if chopped:
+        return pairs[0]
+    if records[0]["chop"]:
+        raise ModelError("the first conversion of the run is not the direct one")
+    return single[0]
 
 
 def main():

@@ -287,3 +287,36 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   (ss_cold) and 5.37 us (ff_hot). At ss_cold the N half is the slower: the vcn dip at the swap leaves Mn1's drain
   near 145 mV, and the tail follows vcn's recovery through its 40 nA stack.
 
+
+## Real-number model and its parameters
+
+These were met while building `model/` (`mocza_analog.sv`, `params.py`, `run_model.py`) and the model benches, on
+2026-12-21, at tt through `signoff sim signoff/mocza.toml model_inl|model_noise --corner tt`, or with the same decks
+run by hand in a bench folder.
+
+- **A record kept as a 2048-bit vector.** The top first stored each fine bit into a 2048-bit vector and wrote it at
+  the end of the conversion; in Icarus a write into that vector cost about 0.4 s of a 1.2 s chopped pair. The top now
+  writes each bit to the record file as it is taken.
+- **Unit sums redone every cycle.** The model summed C x rail over the 128 units in each integration. It now keeps
+  the sums of the last two select words, which are all that the fine cycles use; 143 of about 37,000 integrations
+  miss them in a nine-pair sweep. A chopped pair of 2048 fine cycles still takes 0.6 to 0.8 s of one core; the cost
+  follows the select lines' toggling (with the integration taken out the run took a quarter of the time), and was not
+  traced further.
+- **A `dc` sweep with expressions.** `dc Vcomp_p {vdd/2 - 20m} ...` in the control section stopped ngspice with "Bad
+  syntax"; the sweep limits are now written as numbers from the corner's supply.
+- **A comparator sweep that cost 27 s.** The offset's DC sweep of ±20 mV in 0.05 mV steps evaluated the DAC's 860
+  devices at each of 801 points (27 s of the deck's 30 s). The preamplifier is linear within ±1 mV of its crossing
+  (gain 31, read from the same sweep), so ±8 mV in 1 mV steps with linear interpolation finds the same crossing
+  (sample 1 of tt: -0.4549 mV both ways) in 17 points.
+- **int1's gain stair at a 20 ns step.** Ten integrations with a 20 ns step limit took 68 s (5,131 accepted points,
+  2 ms a Newton iteration for int1's extraction and the bias). The stair now takes five integrations (two past the
+  reach, three across it) with a 500 ns limit, 23 s at the same load; the settling figure of the same step moved from
+  4.41/4.78 us (100 ns limit) to 4.81/5.02 us (500 ns), a change of the unsettled share at the strobe from 4e-7 to
+  1.6e-6, which no conversion figure of the model sees.
+- **Node noise is not sampled charge.** The first noise estimate integrated .noise at the halves' shared input lines
+  and read 217 uVrms differential, which is the kT/C of those lines' 100 fF, not a charge that an integration keeps.
+  Noiseless observers in the bench now form what is frozen: each summing node's charge as PH1E opens, over Cs, and
+  int1's auto-zero level on Cc times the integration's noise gain.
+- **The comparator's input-referred noise over 10 GHz.** `inoise_total` up to 10 GHz read 21 mV, the preamplifier's
+  output noise divided by a gain that falls with frequency. The comparator's noise is now its output noise over its
+  DC gain (4.17 mV / 30.7 = 136 uVrms at tt).
