@@ -310,9 +310,9 @@ run by hand in a bench folder.
   (sample 1 of tt: -0.4549 mV both ways) in 17 points.
 - **int1's gain stair at a 20 ns step.** Ten integrations with a 20 ns step limit took 68 s (5,131 accepted points,
   2 ms a Newton iteration for int1's extraction and the bias). The stair now takes five integrations (two past the
-  reach, three across it) with a 500 ns limit, 23 s at the same load; the settling figure of the same step moved from
-  4.41/4.78 us (100 ns limit) to 4.81/5.02 us (500 ns), a change of the unsettled share at the strobe from 4e-7 to
-  1.6e-6, which no conversion figure of the model sees.
+  reach, three across it) with a 500 ns limit, 23 s at the same load. In sample 1 the settling of the P and N halves
+  read 3.86 and 5.10 us with the 100 ns limit and 4.41 and 4.78 us with 500 ns: the unsettled share at the strobe
+  moves between 2e-6 and 8e-7, which no conversion figure of the model sees.
 - **Node noise is not sampled charge.** The first noise estimate integrated .noise at the halves' shared input lines
   and read 217 uVrms differential, which is the kT/C of those lines' 100 fF, not a charge that an integration keeps.
   Noiseless observers in the bench now form what is frozen: each summing node's charge as PH1E opens, over Cs, and
