@@ -320,3 +320,10 @@ run by hand in a bench folder.
 - **The comparator's input-referred noise over 10 GHz.** `inoise_total` up to 10 GHz read 21 mV, the preamplifier's
   output noise divided by a gain that falls with frequency. The comparator's noise is now its output noise over its
   DC gain (4.17 mV / 30.7 = 136 uVrms at tt).
+- **A unit 10 % large is below the INL row.** The first planted fault drew unit 32 of the P half with an 8.51 um side
+  (10 % more capacitance). In two samples of `model_inl` at tt on the patched copy the INL rose from 16.9 .. 31.4 ppm
+  to 317 .. 330 ppm, under the 400 ppm row. The charge balance of an exact converter with that unit, over 770 inputs
+  across the range, gives at most 360 ppm for any unit (a step of 0.05 LSB, 780 ppm, at the unit's level, halved by
+  the best line), so no sweep can make that slip fail the row; the stretch row (100 ppm) sees it. The planted fault is
+  now the half unit drawn at a whole unit's 8.11 um side, a one-line slip that the inl row fails at 2229 .. 2270 ppm
+  (two samples, tt, worst point at +0.512 V).
