@@ -326,4 +326,4 @@ run by hand in a bench folder.
   across the range, gives at most 360 ppm for any unit (a step of 0.05 LSB, 780 ppm, at the unit's level, halved by
   the best line), so no sweep can make that slip fail the row; the stretch row (100 ppm) sees it. The planted fault is
   now the half unit drawn at a whole unit's 8.11 um side, a one-line slip that the inl row fails at 2229 .. 2270 ppm
-  (two samples, tt, worst point at +0.512 V).
+  (two samples, tt, worst point at +0.64 V).
