@@ -73,7 +73,7 @@ make check    # builds everything, runs the tests and the whole sign-off, prints
 `make conv VIN_FRAC=-0.7` converts another input; `make conv-ends` runs the conversions at +-0.79 V; `make conv-tight`
 runs one conversion at the CI deck's step control and at a tighter one (charge tolerance 1e-15, truncation tolerance 1)
 and compares k, the half bit and every fine bit; `make offset-listing` lists each offset sample's DAC share and
-remainder; `make layout` draws int1. `.ci/run` installs the Debian packages the tests use and runs `make check`. The
+remainder; `make layout` draws int1; `python3 model/run_model.py --vin-frac 0.05` converts a chopped pair on the model with ideal parameters (`--params` takes the JSON that `model/params.py` writes in a bench folder). `.ci/run` installs the Debian packages the tests use and runs `make check`. The
 project needs these tools on the path: ngspice 45 (with d_cosim and the Icarus shim), Icarus Verilog, Yosys with
 read_slang, Verilator (lint), KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with NumPy and
 gdstk, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
@@ -105,7 +105,7 @@ of wall time, 37 min of one core, with ten runs sharing the eight cores), agains
 | `spice/` | one leaf block a file (int1, bias, int2, comp, dac, clkgen) and `mocza.spice`, the top level that decks include |
 | `benches/` | ngspice decks of the rows, and `conv.py`, the conversion bench |
 | `rtl/` | `mocza_ctrl.sv`, the conversion control, and its d_cosim wrapper |
-| `model/` | `decimate.py` (sinc^2 and chopped average), `logic_power.py` (the control's power bound) |
+| `model/` | `mocza_analog.sv` (the real-number model of the analog path) and `mocza_model_top.sv` (the model around the same control, chopped pairs at listed inputs), `params.py` (the model's parameters from block decks at the bench's corner and sample), `run_model.py` (runs and decimates the model, `make model` builds it), `decimate.py` (sinc^2 and chopped average), `logic_power.py` (the control's power bound) |
 | `gmid/` | sg13_lv sweeps into gm/ID tables, and the table points that the devices cite |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `tests/` | tests of the project's own measurements, their cases, and the planted faults |
