@@ -82,8 +82,9 @@ def preamble(env, title, klu=True):
 
 # CAPACITORS AND COMPARATOR OFFSET
 # One deck draws the sample: every block as the converter holds it, sources for the phases (PH1 held high), the
-# comparator's inputs from a source of their own. After op each cap_cmim core is read; a DC sweep of the
-# comparator's input then finds where its preamplifier's outputs cross, with the latch in reset.
+# comparator's inputs from a source of their own. A DC sweep of the comparator's input finds where its
+# preamplifier's outputs cross, with the latch in reset, and each cap_cmim core is then read. A separate op before
+# the sweep cost a second gmin-stepped solution (4 s of the deck's 15 s).
 
 SWEEP_MV = 8.0                                  # comparator input range, each side
 SWEEP_STEP_MV = 1.0
@@ -200,9 +201,9 @@ def sample_deck(env, int1_roles):
     middle = env["vdd"] / 2
     return preamble(env, "model parameters: the sample's capacitors and comparator offset") + circuit(env) + f"""
 .control
-op
-{prints}
+* The sweep's first point is the operating point, after which each cap_cmim core holds its draw.
 dc Vcomp_p {middle - SWEEP_MV * 1e-3:.6f} {middle + SWEEP_MV * 1e-3:.6f} {SWEEP_STEP_MV * 1e-3:.6f}
+{prints}
 let preamp = v(xcomp.out2p) - v(xcomp.out2n)
 meas dc comp_cross find v(comp_p) when preamp=0 cross=1
 let comp_offset = {middle:.6f} - comp_cross
