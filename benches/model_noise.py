@@ -15,7 +15,7 @@ import run_model  # noqa: E402
 
 FINE = 2048
 SEED = 1
-VIN_FRAC = 0.1234                               # a fixed input away from the coarse and half-LSB boundaries
+VIN_FRAC = 0.1328125                            # 0.10625 V: a quarter unit past a coarse boundary, as far from the next half-LSB one
 PAIRS = 64                                      # 128 conversions: the rms is good to 1 / sqrt(2 x 126), 6 %
 
 
