@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model_inl: INL of the model's chopped output over a sweep of the input, in this sample's mismatch draw."""
 
+import json
 import math
 import resource
 import sys
@@ -53,6 +54,7 @@ def main():
     try:
         env = params.environment()
         parameters, details = params.extract(env, with_noise=False)
+        (env["folder"] / "model_params.json").write_text(json.dumps({"parameters": parameters, "details": details}))
         span = parameters["vrefp"] - parameters["vrefn"]
         inputs = [fraction * span for fraction in SWEEP]
         records = run_model.convert(parameters, inputs, FINE, SEED, env["folder"])

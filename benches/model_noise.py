@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model_noise: input-referred noise of one 40 ms conversion, from seeded model conversions with .noise's figures."""
 
+import json
 import math
 import resource
 import sys
@@ -36,6 +37,7 @@ def main():
     try:
         env = params.environment()
         parameters, details = params.extract(env, with_noise=True)
+        (env["folder"] / "model_params.json").write_text(json.dumps({"parameters": parameters, "details": details}))
         span = parameters["vrefp"] - parameters["vrefn"]
         records = run_model.convert(parameters, [VIN_FRAC * span] * PAIRS, FINE, SEED, env["folder"])
         single, _ = run_model.results(parameters, records, FINE)
