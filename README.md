@@ -26,8 +26,10 @@ matching.
 The figures below come from one run of the CI command on a clean clone with an empty HOME (`.ci/run`, which runs
 `signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-20 21:00, called the CI run below.
 int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench, the
-other five blocks from their schematics with estimated wire loads (kit `cparasitic`). The model is not built, so no
-figure comes from the model. In that run `signoff run signoff/int1.toml` ended SIGNOFF PASS and `signoff/mocza.toml`
+other five blocks from their schematics with estimated wire loads (kit `cparasitic`). The model's rows (inl,
+inl_stretch, noise) are not from that run: they come from `signoff sim signoff/mocza.toml model_inl --corner tt
+--samples 20` and `signoff sim signoff/mocza.toml model_noise --corner tt` on 2026-12-21, with the model's parameters
+simulated in each run from the same blocks (int1 extracted). In the CI run `signoff run signoff/int1.toml` ended SIGNOFF PASS and `signoff/mocza.toml`
 ended SIGNOFF FAIL: its two new own rows (conv_decisions, conv_q_hold) were not yet in `signoff/pending`, and the
 circuit fault was no longer caught (below). Both were mended, and a second run of the same command on a clean clone
 was started at 22:06 on the same circuits. It repeated the first run's stops and figures, passed
@@ -53,7 +55,10 @@ was started at 22:06 on the same circuits. It repeated the first run's stops and
 | conv_q_hold, own (Q held between strobes) | 7, 5 and 2 of 138 strobes | all | not met (pending) |
 | comp_offset, own (3 sigma within +-5 mV) | -4.43 .. 4.35 mV | tt | met |
 | clkgen_gap, clkgen_gap_21, own (10 .. 50 ns) | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | met |
-| noise, inl, model_agreement, logic_* | not built yet | | pending |
+| inl (<= 400 ppm, 20 samples), model | 46.6 ppm worst, 7.7 .. 46.6 ppm | tt | met |
+| inl_stretch (<= 100 ppm), model | 46.6 ppm worst | tt | stretch, met |
+| noise (<= 3 uVrms), model with noise from .noise | 3.852 uVrms (27 C), 4.130 uVrms (70 C) | tt | not met (pending) |
+| model_agreement, logic_* | not built yet | | pending |
 
 Transistors, counted in the netlists: 1,157 in the converter (dac 860, int1 96, clkgen 68, int2 63, comp 42, bias 28),
 against the plan's 2,500. In the CI run, int1's tap strips drawn without their Via1 (the layout fault) failed int1's

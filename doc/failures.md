@@ -328,8 +328,9 @@ run by hand in a bench folder.
   now the half unit drawn at a whole unit's 8.11 um side, a one-line slip that the inl row fails at 2229 .. 2270 ppm
   (two samples, tt, worst point at +0.64 V).
 - **Noise row, attempt 1: over the limit on int1's auto-zero noise.** `model_noise` at tt (2026-12-21) gives
-  3.854 uVrms at 27 C and 4.136 uVrms at 70 C against 3 uVrms, from 128 seeded conversions of 2048 cycles at
-  0.0987 V, each figure agreeing with the sinc^2 estimate from the same per-integration noise (4.03 and 4.32 uVrms).
+  3.852 uVrms at 27 C and 4.130 uVrms at 70 C against 3 uVrms, from 128 seeded conversions of 2048 cycles at
+  0.10625 V, each figure agreeing with the sinc^2 estimate from the same per-integration noise (4.03 and 4.32 uVrms).
+  A first run at 0.0987 V, 1.3 mV below a coarse boundary, gave 3.854 and 4.136 uVrms.
   .noise of the blocks held in PH1, from 10 kHz to 10 GHz, puts 158 uVrms at the differential input per integration
   at 27 C: 59 uVrms of charge sampled on the summing nodes, 43 uVrms of the units' kT/C left by the rail switches, and
   140 uVrms from int1, whose auto-zero level on Cc (the mean of its two gates) reads 47 uVrms differential, times the
