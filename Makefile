@@ -7,15 +7,16 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 RTL := rtl/mocza_ctrl.sv rtl/mocza_ctrl_cosim.sv
+MODEL := rtl/mocza_ctrl.sv model/mocza_analog.sv model/mocza_model_top.sv
 # the layout needs the klayout module, which the EDA Python has
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl tb logic-bench logic-flow layout lint test conv conv-ends conv-tight offset-listing check signoff clean
+.PHONY: all setup gmid rtl tb model logic-bench logic-flow layout lint test conv conv-ends conv-tight icm-range offset-listing crossed check signoff clean
 
-all: gmid rtl tb layout
+all: gmid rtl tb model layout
 
 # SET-UP
 setup:
@@ -51,6 +52,13 @@ logic-bench: setup
 logic-flow: setup
 	NUM_CORES=2 flow/run.sh $(CURDIR)/build/flow
 	$(PYTHON) benches/logic_flow.py --reuse
+
+# REAL-NUMBER MODEL AROUND THE SAME CONTROL
+model: build/model/mocza_model_n128.vvp build/model/mocza_model_n2048.vvp
+
+build/model/mocza_model_n%.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s mocza_model_top -P mocza_model_top.NFINE=$* $(MODEL)
 
 # LAYOUT OF INT1
 layout: build/layout/int1.gds

@@ -26,8 +26,10 @@ matching.
 The figures below come from one run of the CI command on a clean clone with an empty HOME (`.ci/run`, which runs
 `signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-20 21:00, called the CI run below.
 int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench, the
-other five blocks from their schematics with estimated wire loads (kit `cparasitic`). The model is not built, so no
-figure comes from the model. In that run `signoff run signoff/int1.toml` ended SIGNOFF PASS and `signoff/mocza.toml`
+other five blocks from their schematics with estimated wire loads (kit `cparasitic`). The model's rows (inl,
+inl_stretch, noise) are not from that run: they come from `signoff sim signoff/mocza.toml model_inl --corner tt
+--samples 20` and `signoff sim signoff/mocza.toml model_noise --corner tt` on 2026-12-21, with the model's parameters
+simulated in each run from the same blocks (int1 extracted). In the CI run `signoff run signoff/int1.toml` ended SIGNOFF PASS and `signoff/mocza.toml`
 ended SIGNOFF FAIL: its two new own rows (conv_decisions, conv_q_hold) were not yet in `signoff/pending`, and the
 circuit fault was no longer caught (below). Both were mended, and a second run of the same command on a clean clone
 was started at 22:06 on the same circuits. It repeated the first run's stops and figures, passed
@@ -53,7 +55,10 @@ was started at 22:06 on the same circuits. It repeated the first run's stops and
 | conv_q_hold, own (Q held between strobes) | 7, 5 and 2 of 138 strobes | all | not met (pending) |
 | comp_offset, own (3 sigma within +-5 mV) | -4.43 .. 4.35 mV | tt | met |
 | clkgen_gap, clkgen_gap_21, own (10 .. 50 ns) | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | met |
-| noise, inl, model_agreement, logic_* | not built yet | | pending |
+| inl (<= 400 ppm, 20 samples), model | 46.6 ppm worst, 7.7 .. 46.6 ppm | tt | met |
+| inl_stretch (<= 100 ppm), model | 46.6 ppm worst | tt | stretch, met |
+| noise (<= 3 uVrms), model with noise from .noise | 3.852 uVrms (27 C), 4.130 uVrms (70 C) | tt | not met (pending) |
+| model_agreement, logic_* | not built yet | | pending |
 
 Transistors, counted in the netlists: 1,157 in the converter (dac 860, int1 96, clkgen 68, int2 63, comp 42, bias 28),
 against the plan's 2,500. In the CI run, int1's tap strips drawn without their Via1 (the layout fault) failed int1's
@@ -73,7 +78,9 @@ make check    # builds everything, runs the tests and the whole sign-off, prints
 `make conv VIN_FRAC=-0.7` converts another input; `make conv-ends` runs the conversions at +-0.79 V; `make conv-tight`
 runs one conversion at the CI deck's step control and at a tighter one (charge tolerance 1e-15, truncation tolerance
 1) and compares k, the half bit and every fine bit; `make offset-listing` lists each offset sample's DAC share and
-remainder; `make layout` draws int1; `make logic-bench` runs the control's testbench and reset test in Icarus, and
+remainder; `make layout` draws int1; `make model` builds the real-number model, and `python3 model/run_model.py --vin-frac 0.05`
+converts a chopped pair on it with ideal parameters (`--params` takes the JSON that `model/params.py` writes in a bench
+folder); `make logic-bench` runs the control's testbench and reset test in Icarus, and
 `make logic-flow` takes the control through the kit's OpenROAD flow in `build/flow`. `.ci/run` installs the Debian
 packages the tests use and runs `make check`. The project needs these tools on the path: ngspice 45 (with d_cosim and
 the Icarus shim), Icarus Verilog, Yosys with read_slang, Verilator (lint), KLayout's Python module, Magic and Netgen
@@ -106,7 +113,7 @@ of wall time, 37 min of one core, with ten runs sharing the eight cores), agains
 | `spice/` | one leaf block a file (int1, bias, int2, comp, dac, clkgen) and `mocza.spice`, the top level that decks include |
 | `benches/` | ngspice decks of the rows, `conv.py`, the conversion bench, and `logic_bench.py` and `logic_flow.py`, the control's |
 | `rtl/` | `mocza_ctrl.sv`, the conversion control, and its d_cosim wrapper |
-| `model/` | `decimate.py` (sinc^2 and chopped average), `logic_power.py` (the control's power bound), `mocza_analog.sv` (the ideal analog path that the real-number model replaces) |
+| `model/` | `mocza_analog.sv` (the real-number model of the analog path) and `mocza_model_top.sv` (the model around the same control, chopped pairs at listed inputs), `params.py` (the model's parameters from block decks at the bench's corner and sample), `run_model.py` (runs and decimates the model, `make model` builds it), `decimate.py` (sinc^2 and chopped average), `logic_power.py` (the control's power bound) |
 | `tb/` | the control's self-checking testbench around the analog path, and its reset test |
 | `flow/` | the control's OpenROAD flow: `run.sh`, its `config.mk`, SDC and timing and power scripts |
 | `gmid/` | sg13_lv sweeps into gm/ID tables, and the table points that the devices cite |

@@ -301,3 +301,54 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   (ss_cold) and 5.37 us (ff_hot). At ss_cold the N half is the slower: the vcn dip at the swap leaves Mn1's drain
   near 145 mV, and the tail follows vcn's recovery through its 40 nA stack.
 
+
+## Real-number model and its parameters
+
+These were met while building `model/` (`mocza_analog.sv`, `params.py`, `run_model.py`) and the model benches, on
+2026-12-21, at tt through `signoff sim signoff/mocza.toml model_inl|model_noise --corner tt`, or with the same decks
+run by hand in a bench folder.
+
+- **A record kept as a 2048-bit vector.** The top first stored each fine bit into a 2048-bit vector and wrote it at
+  the end of the conversion; in Icarus a write into that vector cost about 0.4 s of a 1.2 s chopped pair. The top now
+  writes each bit to the record file as it is taken.
+- **Unit sums redone every cycle.** The model summed C x rail over the 128 units in each integration. It now keeps
+  the sums of the last two select words, which are all that the fine cycles use; 143 of about 37,000 integrations
+  miss them in a nine-pair sweep. A chopped pair of 2048 fine cycles still takes 0.6 to 0.8 s of one core; the cost
+  follows the select lines' toggling (with the integration taken out the run took a quarter of the time), and was not
+  traced further.
+- **A `dc` sweep with expressions.** `dc Vcomp_p {vdd/2 - 20m} ...` in the control section stopped ngspice with "Bad
+  syntax"; the sweep limits are now written as numbers from the corner's supply.
+- **A comparator sweep that cost 27 s.** The offset's DC sweep of ±20 mV in 0.05 mV steps evaluated the DAC's 860
+  devices at each of 801 points (27 s of the deck's 30 s). The preamplifier is linear within ±1 mV of its crossing
+  (gain 31, read from the same sweep), so ±8 mV in 1 mV steps with linear interpolation finds the same crossing
+  (sample 1 of tt: -0.4549 mV both ways) in 17 points.
+- **int1's gain stair at a 20 ns step.** Ten integrations with a 20 ns step limit took 68 s (5,131 accepted points,
+  2 ms a Newton iteration for int1's extraction and the bias). The stair now takes five integrations (two past the
+  reach, three across it) with a 500 ns limit, 23 s at the same load. In sample 1 the settling of the P and N halves
+  read 3.86 and 5.10 us with the 100 ns limit and 4.41 and 4.78 us with 500 ns: the unsettled share at the strobe
+  moves between 2e-6 and 8e-7, which no conversion figure of the model sees.
+- **Node noise is not sampled charge.** The first noise estimate integrated .noise at the halves' shared input lines
+  and read 217 uVrms differential, which is the kT/C of those lines' 100 fF, not a charge that an integration keeps.
+  Noiseless observers in the bench now form what is frozen: each summing node's charge as PH1E opens, over Cs, and
+  int1's auto-zero level on Cc times the integration's noise gain.
+- **The comparator's input-referred noise over 10 GHz.** `inoise_total` up to 10 GHz read 21 mV, the preamplifier's
+  output noise divided by a gain that falls with frequency. The comparator's noise is now its output noise over its
+  DC gain (4.17 mV / 30.7 = 136 uVrms at tt).
+- **A unit 10 % large is below the INL row.** The first planted fault drew unit 32 of the P half with an 8.51 um side
+  (10 % more capacitance). In two samples of `model_inl` at tt on the patched copy the INL rose from 16.9 .. 31.4 ppm
+  to 317 .. 330 ppm, under the 400 ppm row. The charge balance of an exact converter with that unit, over 770 inputs
+  across the range, gives at most 360 ppm for any unit (a step of 0.05 LSB, 780 ppm, at the unit's level, halved by
+  the best line), so no sweep can make that slip fail the row; the stretch row (100 ppm) sees it. The planted fault is
+  now the half unit drawn at a whole unit's 8.11 um side, a one-line slip that the inl row fails at 2229 .. 2270 ppm
+  (two samples, tt, worst point at +0.64 V).
+- **Noise row, attempt 1: over the limit on int1's auto-zero noise.** `model_noise` at tt (2026-12-21) gives
+  3.852 uVrms at 27 C and 4.130 uVrms at 70 C against 3 uVrms, from 128 seeded conversions of 2048 cycles at
+  0.10625 V, each figure agreeing with the sinc^2 estimate from the same per-integration noise (4.03 and 4.32 uVrms).
+  A first run at 0.0987 V, 1.3 mV below a coarse boundary, gave 3.854 and 4.136 uVrms.
+  .noise of the blocks held in PH1, from 10 kHz to 10 GHz, puts 158 uVrms at the differential input per integration
+  at 27 C: 59 uVrms of charge sampled on the summing nodes, 43 uVrms of the units' kT/C left by the rail switches, and
+  140 uVrms from int1, whose auto-zero level on Cc (the mean of its two gates) reads 47 uVrms differential, times the
+  integration's noise gain of 2.1, taken twice for the auto-zero and the integration. The plan's budget gave int1
+  80 uVrms. The cause is int1's sampled noise on Cc, not the kT/C of the DAC; the estimate's own choices (taking the
+  integration phase equal to the auto-zero phase, and the 10 kHz lower limit, below which the auto-zero and the
+  chopper act) are a first cut. Not fixed yet: the row stays pending with this figure.
