@@ -47,6 +47,8 @@ cadd_n INN 0 0.3p
 * STROBE at 51.2 kHz
 vstrobe strobe_src 0 pulse(0 {vdd} 1u 3n 3n {period/2 - 3n} {period})
 rstrobe strobe_src STROBE 500
+* the strobe's wire, as in the converter: without it the strobe node's time constant is 1 ps
+cstrobe STROBE 0 10f
 
 Xdut VDD 0 INP INN STROBE IBIAS Q comp
 

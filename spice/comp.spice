@@ -23,8 +23,20 @@ XMload2n out2n out2n VDD VDD sg13_lv_pmos w=0.7u l=5u  ; pmos L=5u gm/ID=15 tt: 
 XMcross2p out2p out2n VDD VDD sg13_lv_pmos w=0.35u l=5u ; pmos L=5u gm/ID=15 tt: 96 nA/um -> W=0.35u takes 33 nA, as stage one
 XMcross2n out2n out2p VDD VDD sg13_lv_pmos w=0.35u l=5u ; pmos L=5u gm/ID=15 tt: 96 nA/um -> W=0.35u takes 33 nA, as stage one
 
-* STROBE BUFFER
-Xdrv_strobe clock STROBE VDD VSS sg13g2_buf_1
+* SELF-TIMED STROBE
+* The latch evaluates from STROBE rising until a wait after its first node has fallen, then resets for the rest of
+* the strobe: it is bistable for some 10 ns, well before the PH1 edge, and the NOR latch below holds Q through the
+* phase edges. The wait outlasts the regeneration (12 ns at 0.1 mV, ss_cold), so an early fall of the common dip
+* below one inverter's threshold is overruled by the latch before the reset, as it was with a strobe-long evaluation.
+Xbuf_strobe strobe_buf STROBE VDD VSS sg13g2_buf_1
+Xdetect detect_b decided_p decided_n VDD VSS sg13g2_nor2_1
+Xwait_drive wait_drive detect_b VDD VSS sg13g2_inv_1
+XR_wait wait_drive wait VSS rhigh w=0.5u l=46u              ; 135 kohm x 100 fF: 9.5 ns to half supply at tt
+XC_wait wait VSS cap_cmim w=8.11u l=8.11u
+Xwait_sense done_set_b wait VDD VSS sg13g2_inv_1
+Xdone done done_set_b done_b VDD VSS sg13g2_nand2_1
+Xdone_b done_b done strobe_buf VDD VSS sg13g2_nand2_1
+Xdrv_clock clock strobe_buf done_b VDD VSS sg13g2_and2_1
 
 * STRONGARM LATCH
 * out2p is high when INP > INN and pulls latch_p low, which sets Q
@@ -68,6 +80,15 @@ XCw_out1p out1p VSS cparasitic c=3f
 XCw_out1n out1n VSS cparasitic c=3f
 XCw_out2p out2p VSS cparasitic c=3f
 XCw_out2n out2n VSS cparasitic c=3f
-XCw_decided_p decided_p VSS cparasitic c=2f
-XCw_decided_n decided_n VSS cparasitic c=2f
+* The latch's logic nodes carry 10 fF each, a route across the comparator: with their 12 fC swing the simulator's step
+* control sees each edge, where a few fF of gate charge stayed under its charge tolerance (doc/failures.md).
+XCw_decided_p decided_p VSS cparasitic c=10f
+XCw_decided_n decided_n VSS cparasitic c=10f
+XCw_detect_b detect_b VSS cparasitic c=10f
+XCw_wait_drive wait_drive VSS cparasitic c=10f
+XCw_done_set_b done_set_b VSS cparasitic c=10f
+XCw_done done VSS cparasitic c=10f
+XCw_done_b done_b VSS cparasitic c=10f
+XCw_strobe_buf strobe_buf VSS cparasitic c=10f
+XCw_clock clock VSS cparasitic c=10f
 .ends comp

@@ -136,6 +136,27 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   wire load that the route from the bias block carries.
 - Overload recovery was too slow at ss_cold with L = 8 um preamplifier loads (a 0.4 V step 1.2 us before STROBE).
   Fixed with L = 5 um loads (recovers within 1.0 us); the offset sigma rose from 1.11 to 1.24 mV.
+- **Decisions flipped while the strobe was still high** (conv_decisions, W1). The StrongARM stayed regenerated and
+  clocked for the whole strobe, through the PH1 edge, and Newton's solution of the step across that edge landed on
+  its other state (traced above, under "Converter and control"). The comparator is now self-timed: once a latch node
+  has fallen (a NOR of the two sense inverters), a 135 kohm rhigh into 100 fF waits about 10 ns at tt, then sets a
+  NAND latch `done` that takes the latch's clock low for the rest of the strobe; STROBE low clears it. The latch is
+  bistable for some 10 ns, well before the PH1 edge, and the NOR latch holds Q. The three-strobe deck at tt on int1's
+  extraction that had taken +31.5 mV at the adder as 0 on its third strobe took all three strobes right, with Q held
+  between them.
+- **A reset on the first fall locked in the common dip.** A first self-timed version reset the latch as soon as one
+  node had fallen and Q agreed. At small inputs both nodes dip together towards the sense inverters' threshold, and
+  the inverter that crossed first decided: comp_offset's 3 sigma grew from -4.43 .. 4.35 to -5.09 .. 5.07 mV (tt, 20
+  samples), and a whole conversion took -10.95 mV at the adder as 1. The wait above outlasts the regeneration (12 ns
+  at 0.1 mV, ss_cold), so the latch overrules an early crossing before its reset: -4.29 .. 4.02 mV.
+- **"Timestep too small" as STROBE rose.** With the self-timed latch, 2 or 3 of the 20 comp_decide samples stopped
+  within a few ns of a STROBE edge, and any small change of the circuit moved which ones; two whole conversions at tt
+  stopped at a strobe too (234.376 and 332.033 us). The new gates' outputs and stack nodes hold a few fF, whose
+  charge swing (a few fC) stays under the step control's charge tolerance (1e-14 C), so a step could cross their
+  edges unresolved. A charge tolerance of 1e-16 C ran all 20 samples and moved no offset by more than 27 uV. The
+  latch's logic nodes now carry 10 fF of route each (12 fC a swing), and all 20 samples run at the kit's default
+  tolerance. The bench's STROBE also carries the 10 fF wire that it has in the converter: it was driven through
+  500 ohm into one gate, a 1 ps time constant.
 
 ## First integrator and bias
 
