@@ -9,6 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import run_model  # noqa: E402
+
 SOURCES = [ROOT / "rtl/mocza_ctrl.sv", ROOT / "model/mocza_analog.sv"]
 BENCHES = {
     "mocza_ctrl_tb": ROOT / "tb/mocza_ctrl_tb.sv",
@@ -45,10 +48,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        # the model with exact capacitors and no offset or noise: the testbench judges the control's sequences
+        (folder / "mocza_params.txt").write_text(run_model.parameter_text(run_model.ideal()))
         with ThreadPoolExecutor(max_workers=2) as pool:
             logs = dict(zip(BENCHES, pool.map(lambda item: simulate(*item, folder), BENCHES.items())))
         counts = {top: read_summary(text) for top, text in logs.items()}
-    except (OSError, RuntimeError, ValueError) as error:
+    except (OSError, RuntimeError, ValueError, run_model.ModelError) as error:
         sys.exit(f"logic_bench: {error}")
 
     for top, text in logs.items():
