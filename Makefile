@@ -75,29 +75,46 @@ test: lint
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # MAIN JOB: ONE TRANSISTOR CONVERSION AT TT
-conv: setup rtl
+conv: setup rtl layout
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC)
 
 # RECORDS OUTSIDE CI: R5'S CONVERSIONS AT +-0.79 V, AT TT
-conv-ends: setup rtl
+conv-ends: setup rtl layout
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=-0.9875,0.9875 -j 2 --out build/signoff/conv-ends
 
 # RECORD OUTSIDE CI: ONE CONVERSION AT THE CI DECK'S STEP CONTROL AND AT A TIGHTER ONE, WHICH MUST AGREE
-conv-tight: setup rtl
+conv-tight: setup rtl layout
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-ci & \
 	CONV_TOLERANCE=tight $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-tight & \
 	wait
 	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight
 
+# RECORD OUTSIDE CI: THE SECOND REVIEW'S S3, ONE CONVERSION AT TT WITH THE INPUT COMMON MODE AT 0.54 V AND AT 0.66 V
+icm-range: setup rtl layout
+	CONV_INPUT_CM=0.54 $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/icm-0.54 & \
+	CONV_INPUT_CM=0.66 $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/icm-0.66 & \
+	wait
+
 # RECORD OUTSIDE CI: EACH OFFSET SAMPLE'S DAC SHARE AND REMAINDER, AT SS_COLD AND FF_HOT
 OFFSET_OUT ?= build/signoff/offset-listing
 OFFSET_JOBS ?= 3
-offset-listing: setup
+offset-listing: setup layout
 	@mkdir -p $(OFFSET_OUT); status=0; for corner in ss_cold ff_hot; do \
 		$(SIGNOFF) sim signoff/mocza.toml offset --corner $$corner --samples 20 -j $(OFFSET_JOBS) \
 			--out $(OFFSET_OUT)/$$corner > $(OFFSET_OUT)/$$corner.log 2>&1 || status=1; done; \
 	$(PYTHON) benches/offset_listing.py $(OFFSET_OUT)/ss_cold $(OFFSET_OUT)/ff_hot > $(OFFSET_OUT)/listing.md || status=1; \
 	cat $(OFFSET_OUT)/listing.md; \
+	exit $$status
+
+# RECORD OUTSIDE CI: EACH BLOCK'S SHORTEST BENCH AT THE CROSSED CORNERS OF signoff/crossed/mocza_crossed.toml
+CROSSED_OUT ?= build/signoff/crossed
+CROSSED_CORNERS ?= ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+crossed: setup layout
+	@mkdir -p $(CROSSED_OUT); status=0; for corner in $(CROSSED_CORNERS); do \
+		$(SIGNOFF) sim signoff/crossed/mocza_crossed.toml int1_gain bias_startup int2_loop comp_decide switch_settle \
+			clkgen_gaps --corner $$corner --samples 2 -j 2 --out $(CROSSED_OUT)/$$corner \
+			> $(CROSSED_OUT)/$$corner.log 2>&1 || status=1; \
+		grep -E "^row|runs? failed|not measured" $(CROSSED_OUT)/$$corner.log | sed "s/^/$$corner: /"; done; \
 	exit $$status
 
 # EVERYTHING CI RUNS

@@ -34,7 +34,7 @@ HOLD_DELAY = 50e-9                              # Q settled this long after each
 HOLD_MARGIN = 0.1                               # of the supply, from either rail
 
 
-def deck(header, netlist, vin, cycles, vvp, tolerance="ci"):
+def deck(header, netlist, vin, cycles, vvp, tolerance="ci", common_mode=0.6):
     """The conversion deck. Times follow the clock: CLK starts high (PH1) and the logic leaves reset after two cycles."""
     stop = (RESET_CYCLES + 8 + cycles + 0.5 + 0.1) * PERIOD
     start = RESET_CYCLES * PERIOD
@@ -60,15 +60,16 @@ Vrefn vrefn_source 0 {{vrefn}}
 Rrefn vrefn_source vrefn 100
 Crefn vrefn 0 1n
 
-* INPUT, COMMON MODE 0.6 V, THROUGH THE SENSOR'S 1 KOHM
-Vinp vinp_source 0 {{0.6 + vin/2}}
+* INPUT, COMMON MODE {common_mode:g} V, THROUGH THE SENSOR'S 1 KOHM
+Vinp vinp_source 0 {{{common_mode:g} + vin/2}}
 Rinp vinp_source vinp 1k
-Vinn vinn_source 0 {{0.6 - vin/2}}
+Vinn vinn_source 0 {{{common_mode:g} - vin/2}}
 Rinn vinn_source vinn 1k
 
-* CLOCK AND RESET: a clock source's 1 ns edges
+* CLOCK AND RESET: a clock source's 1 ns edges, through a kit buffer's 1 kohm and the clock pin's wire
 Vclk clk_source 0 pulse({{vdd}} 0 {{period/2}} 1n 1n {{period/2 - 1n}} {{period}})
-Rclk clk_source clk 100
+Rclk clk_source clk 1k
+XCw_clk clk 0 cparasitic c=50f
 Vrst rst_source 0 pwl(0 0 {start:.9g} 0 {start + 5e-9:.9g} {{vdd}})
 Vchop chop_enable 0 0
 
@@ -243,6 +244,10 @@ def main():
     tolerance = environment.get("CONV_TOLERANCE", "ci")
     if tolerance not in TOLERANCES:
         sys.exit(f"conv: CONV_TOLERANCE is {tolerance}, not one of {', '.join(TOLERANCES)}")
+    try:
+        common_mode = float(environment.get("CONV_INPUT_CM", "0.6"))
+    except ValueError:
+        sys.exit(f"conv: CONV_INPUT_CM is {environment['CONV_INPUT_CM']}, not a voltage")
     vvp = ROOT / "build" / "rtl" / f"mocza_ctrl_n{FINE}.vvp"
     built = subprocess.run(["make", "-s", "-C", str(ROOT), str(vvp.relative_to(ROOT))], capture_output=True, text=True)
     if built.returncode:
@@ -250,7 +255,7 @@ def main():
     link = folder / "control.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    (folder / "conv.sp").write_text(deck(header, netlist, vin, FINE, link.name, tolerance))
+    (folder / "conv.sp").write_text(deck(header, netlist, vin, FINE, link.name, tolerance, common_mode))
 
     began, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "conv.sp"], cwd=folder, capture_output=True, text=True)
@@ -281,6 +286,7 @@ def main():
     vrefp, vrefn = float(environment["SIGNOFF_VREFP"]), float(environment["SIGNOFF_VREFN"])
     analog_watts = -(vdd * values["supply_a"] + vrefp * values["refp_a"] + vrefn * values["refn_a"])
     print(f"vin_v = {vin:.9f}")
+    print(f"input_cm_v = {common_mode:.3f}")
     print(f"estimate_v = {estimate:.9f}")
     print(f"k = {conversion['k']}")
     print(f"half = {conversion['half']}")
