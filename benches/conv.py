@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import decimate  # noqa: E402
 import logic_power  # noqa: E402
+import params  # noqa: E402
+import run_model  # noqa: E402
 
 PERIOD = 1 / 51.2e3
 FINE = 128
@@ -283,6 +285,14 @@ def main():
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"conv: {error}")
 
+    # THE MODEL OF THE SAME CONVERSION: its parameters simulated here, at this corner, from the same netlist
+    try:
+        parameters, _ = params.extract(params.environment(), with_noise=False)
+        model_estimate = run_model.estimate(parameters, fraction, fine=FINE, seed=1, folder=folder, chopped=False)
+        model_failure = None
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
+        model_estimate, model_failure = None, str(error)
+
     vrefp, vrefn = float(environment["SIGNOFF_VREFP"]), float(environment["SIGNOFF_VREFN"])
     analog_watts = -(vdd * values["supply_a"] + vrefp * values["refp_a"] + vrefn * values["refn_a"])
     print(f"vin_v = {vin:.9f}")
@@ -292,6 +302,12 @@ def main():
     print(f"half = {conversion['half']}")
     print(f"code = {decimate.code(estimate, span)}")
     print(f"error_ppm = {abs(estimate - vin) / (2 * span) * 1e6:.2f}")
+    if model_failure is None:
+        print(f"model_estimate_v = {model_estimate:.9f}")
+        print(f"model_diff_ppm = {abs(model_estimate - estimate) / (2 * span) * 1e6:.2f}")
+    else:
+        # no figure: the row model_agreement is then not measured, which fails it
+        print(f"conv: the model's conversion failed: {model_failure}", file=sys.stderr)
     print(f"power_analog_uw = {analog_watts * 1e6:.4f}")
     print(f"logic_power_uw = {logic_watts * 1e6:.4f}")
     print(f"power_uw = {(analog_watts + logic_watts) * 1e6:.4f}")
