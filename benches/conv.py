@@ -79,6 +79,11 @@ Xdut vdd 0 vinp vinn vrefp vrefn clk
 + {pins}
 + hs hi chop rst1 rst2 ph1 q mocza
 
+* POWER-ON STATE: the comparator's latches start decided, Q low. Without it the operating point of the symmetric
+* latches is their metastable middle (Q and q_b at 0.59 V), which the first steps resolved at random and once not at
+* all ("timestep too small" 6 ns after the first strobe, doc/failures.md)
+.ic v(q)=0 v(xdut.xcomp.q_b)={{vdd}} v(xdut.xcomp.latch_p)={{vdd}} v(xdut.xcomp.latch_n)=0
+
 * CONTROL IN D_COSIM
 Abridge_in [rst_source chop_enable q ph1] [d_rst_n d_chop_en d_q d_ph1] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1n fall_delay=1n

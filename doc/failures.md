@@ -104,6 +104,13 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   dips while its precharge shares charge with the input pair's drains. Set and clear were gated by the strobe, one
   inverter ahead of the reset; that margin proved too small (above).
 
+- **The conversion started with the comparator's latches in their metastable middle.** The +60 % deck at tt stopped
+  with "timestep too small" at 9.772 us, 6 ns after the first CLK edge, as Q fell from 0.63 to 0.48 V in one step.
+  Read with every node saved: the operating point had put Q and q_b both at 0.594 V and the StrongARM's nodes level,
+  the exact middle of two symmetric latches, which no real circuit holds; the first steps then resolved them at
+  random. The deck now gives the latches a decided power-on state (`.ic`: Q low, latch_n low), and the same deck runs
+  past the first strobe with Q at the rails.
+
 ## Control testbench and flow
 
 Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in `model/mocza_analog.sv`) and
