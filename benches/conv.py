@@ -62,11 +62,15 @@ Vrefn vrefn_source 0 {{vrefn}}
 Rrefn vrefn_source vrefn 100
 Crefn vrefn 0 1n
 
-* INPUT, COMMON MODE {common_mode:g} V, THROUGH THE SENSOR'S 1 KOHM
+* INPUT, COMMON MODE {common_mode:g} V, THROUGH THE SENSOR'S 1 KOHM INTO THE PIN'S 1 PF OF PAD AND ESD
+* Without the pin's capacitance the sampling switches' charge met a 1 kohm node of a few tens of fF, and a conversion
+* stopped as PH1 fell ("timestep too small" on vinp, doc/failures.md)
 Vinp vinp_source 0 {{{common_mode:g} + vin/2}}
 Rinp vinp_source vinp 1k
+Cinp vinp 0 1p
 Vinn vinn_source 0 {{{common_mode:g} - vin/2}}
 Rinn vinn_source vinn 1k
+Cinn vinn 0 1p
 
 * CLOCK AND RESET: a clock source's 1 ns edges, through a kit buffer's 1 kohm and the clock pin's wire
 Vclk clk_source 0 pulse({{vdd}} 0 {{period/2}} 1n 1n {{period/2 - 1n}} {{period}})

@@ -111,6 +111,11 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   random. The deck now gives the latches a decided power-on state (`.ic`: Q low, latch_n low), and the same deck runs
   past the first strobe with Q at the rails.
 
+- **A stiff input node.** The -70 % deck at tt stopped at 146.49 us, 6 ns after a falling CLK edge, with "trouble
+  with node vinp": the sensor's 1 kohm met only the switches' few tens of fF, a time constant of tens of ps, as the
+  sampling switches opened. With the input pins' 1 pF of pad and ESD in the deck the same conversion runs past that
+  edge. The same kind of node stopped earlier decks (IBIAS, STROBE in comp_decide, above).
+
 ## Control testbench and flow
 
 Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in `model/mocza_analog.sv`) and
