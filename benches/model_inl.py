@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """model_inl: INL of the model's chopped output over a sweep of the input, in this sample's mismatch draw."""
 
-import json
 import math
 import resource
 import sys
@@ -53,8 +52,7 @@ def main():
     began, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = params.environment()
-        parameters, details = params.extract(env, with_noise=False)
-        (env["folder"] / "model_params.json").write_text(json.dumps({"parameters": parameters, "details": details}))
+        parameters, details = params.extract_here(env, with_noise=False)
         span = parameters["vrefp"] - parameters["vrefn"]
         inputs = [fraction * span for fraction in SWEEP]
         records = run_model.convert(parameters, inputs, FINE, SEED, env["folder"])

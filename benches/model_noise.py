@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """model_noise: input-referred noise of one 40 ms conversion, from seeded model conversions with .noise's figures."""
 
-import json
 import math
 import resource
 import sys
@@ -36,8 +35,7 @@ def main():
     began, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = params.environment()
-        parameters, details = params.extract(env, with_noise=True)
-        (env["folder"] / "model_params.json").write_text(json.dumps({"parameters": parameters, "details": details}))
+        parameters, details = params.extract_here(env, with_noise=True)
         span = parameters["vrefp"] - parameters["vrefn"]
         records = run_model.convert(parameters, [VIN_FRAC * span] * PAIRS, FINE, SEED, env["folder"])
         single, _ = run_model.results(parameters, records, FINE)

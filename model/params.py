@@ -469,6 +469,15 @@ def extract(env, with_noise=True):
     return parameters, details
 
 
+
+def extract_here(env, with_noise=True):
+    """extract(), with the parameters also written to the bench's folder as model_params.json for reading later."""
+    import json
+    parameters, details = extract(env, with_noise)
+    (env["folder"] / "model_params.json").write_text(json.dumps({"parameters": parameters, "details": details}))
+    return parameters, details
+
+
 def main():
     """Prints this corner's parameters as JSON: params.py [--no-noise] [FILE]."""
     import json
