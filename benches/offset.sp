@@ -12,21 +12,28 @@ offset: unchopped, untrimmed input offset of int1 with the whole DAC, by charge 
 .param period=19.53125u edge=5n
 .param t_ph2a=2u t_ph1b={t_ph2a+period/2} t_ph2b={t_ph1b+period/2} t_ph1c={t_ph2b+period/2}
 
-* SUPPLY, REFERENCES AND INPUT
+* SUPPLY, REFERENCES AND INPUT; the input pins carry 1 pF of pad and ESD, the clock a kit buffer's 1 kohm and 50 fF
 vdd VDD 0 {vdd}
+* each reference decoupled at its pin, as in the conversion: 100 ohm alone into the rails' few tens of fF stopped
+* samples with "timestep too small" on VREFP as the DAC's rails switched (doc/failures.md)
 vrefp vrefp_src 0 {vrefp}
 rrefp vrefp_src VREFP 100
+crefp VREFP 0 1n
 vrefn vrefn_src 0 {vrefn}
 rrefn vrefn_src VREFN 100
+crefn VREFN 0 1n
 vinp vinp_src 0 0.6
 rinp vinp_src VINP 1k
+cinp VINP 0 1p
 vinn vinn_src 0 0.6
 rinn vinn_src VINN 1k
+cinn VINN 0 1p
 
 * CLOCK: PH1 from 0 to 2 us, then whole phases; RST falls in the PH2 of cycle 0
 vclk clk_src 0 pwl(0 {vdd} {t_ph2a} {vdd} {t_ph2a+edge} 0 {t_ph1b} 0 {t_ph1b+edge} {vdd} {t_ph2b} {vdd} {t_ph2b+edge} 0
 + {t_ph1c} 0 {t_ph1c+edge} {vdd})
-rclk clk_src CLK 100
+rclk clk_src CLK 1k
+XCw_clk CLK 0 cparasitic c=50f
 vrst rst_src 0 pwl(0 {vdd} {t_ph2a+1u} {vdd} {t_ph2a+1u+edge} 0)
 rrst rst_src RST 500
 

@@ -279,6 +279,13 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   extraction settled in 8.09 us at ss_cold against 8 us: the longer Mn1 row put 175 to 190 fF of wiring on each gate.
   int1 keeps its drawn sizes; the resized drawing stays off the main line.
 
+- **Stiff source nodes in the offset bench.** Offset samples stopped with "timestep too small" on VREFP as the DAC's
+  rails switched (above, Stops on VREFP): the bench fed each reference through 100 ohm into the rails' few tens of fF,
+  and the input and the clock likewise into gate and switch capacitance alone. The bench now decouples each reference
+  at its pin with 1 nF, gives the input pins 1 pF of pad and ESD and the clock a buffer's 1 kohm and 50 fF, as the
+  conversion deck does (ss_cold, samples 1 and 2, int1 extracted as drawn before its halves matched: -954 and
+  -850 uV, inside the -1206 .. -728 uV that the CI run of 2026-12-20 read on that drawing).
+
 ## DAC and second integrator
 
 - int2 as a plain inverter with six L = 8 um NMOS in series at the summing node: 1 nA of gate leakage at ff_hot gave a
