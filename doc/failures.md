@@ -156,6 +156,14 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   bistable for some 10 ns, well before the PH1 edge, and the NOR latch holds Q. The three-strobe deck at tt on int1's
   extraction that had taken +31.5 mV at the adder as 0 on its third strobe took all three strobes right, with Q held
   between them.
+- **Q flipped in one step with nothing driving it.** With the self-timed latch, a whole conversion at tt (+5 %)
+  still took +31.5 mV as 0: read with the comparator's nodes saved, the latch decided right, reset 11 ns later, and
+  Q then stood at 1.20 V for 12 ns until one 3.7 ns step in the non-overlap gap put Q at 0.03 V and q_b at 1.11 V,
+  with both latch nodes high and the sense inverters low. Newton's solution of that step landed on the NOR latch's
+  other state, and the step control let it pass: it admits a charge error of trtol x chgtol = 7 x 10 fC, and the
+  latch's output nodes (50 + 10 fF) swing 72 fC. With 200 fF on Q and q_b (240 fC a flip) the same deck kept Q at
+  1.20 V through that gap and decided the first three strobes right. This is the review's W1 in its last form: a
+  bistable node must swing several times the charge that one step may get wrong unseen.
 - **A reset on the first fall locked in the common dip.** A first self-timed version reset the latch as soon as one
   node had fallen and Q agreed. At small inputs both nodes dip together towards the sense inverters' threshold, and
   the inverter that crossed first decided: comp_offset's 3 sigma grew from -4.43 .. 4.35 to -5.09 .. 5.07 mV (tt, 20
