@@ -109,10 +109,11 @@ offset-listing: setup layout
 # RECORD OUTSIDE CI: EACH BLOCK'S SHORTEST BENCH AT THE CROSSED CORNERS OF signoff/crossed/mocza_crossed.toml
 CROSSED_OUT ?= build/signoff/crossed
 CROSSED_CORNERS ?= ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+CROSSED_JOBS ?= 2
 crossed: setup layout
 	@mkdir -p $(CROSSED_OUT); status=0; for corner in $(CROSSED_CORNERS); do \
 		$(SIGNOFF) sim signoff/crossed/mocza_crossed.toml int1_gain bias_startup int2_loop comp_decide switch_settle \
-			clkgen_gaps --corner $$corner --samples 2 -j 2 --out $(CROSSED_OUT)/$$corner \
+			clkgen_gaps --corner $$corner --samples 2 -j $(CROSSED_JOBS) --out $(CROSSED_OUT)/$$corner \
 			> $(CROSSED_OUT)/$$corner.log 2>&1 || status=1; \
 		grep -E "^row|runs? failed|not measured" $(CROSSED_OUT)/$$corner.log | sed "s/^/$$corner: /"; done; \
 	exit $$status
