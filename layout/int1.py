@@ -254,23 +254,61 @@ def rank(net):
     return 1
 
 
-def ordered(nets):
+def twin(net):
+    """The same net of the other half, or the net itself where both halves share it."""
+    swaps = {"SUMP": "SUMN", "SUMN": "SUMP", "OUTP": "OUTN", "OUTN": "OUTP", "cmp": "cmn", "cmn": "cmp"}
+    if net in swaps:
+        return swaps[net]
+    match = re.fullmatch(r"([gfx][pn])_([pn])", net)
+    return f"{match[1]}_{'n' if match[2] == 'p' else 'p'}" if match else net
+
+
+def p_half(net):
+    return net in ("SUMP", "OUTP", "cmp") or net.endswith("_p")
+
+
+SHIELD = "shield"
+
+
+def ordered(nets, own="p"):
     """Tracks of a channel: floating nets, quiet nets, switching nets, a free track between any two (the cascode
-    gate and bias lines swing apart at every swap)."""
+    gate and bias lines swing apart at every swap). The two halves' twins lie side by side between two VSS shield
+    tracks, in the same order in every channel, so that each sees what its twin sees."""
     slots = []
     for level in (0, 1, 2):
-        for net in sorted(net for net in nets if rank(net) == level):
+        level_nets = {net for net in nets if rank(net) == level}
+        for net in sorted(net for net in level_nets if twin(net) == net):
+            slots += [None, net] if slots else [net]
+        for first in sorted({net if p_half(net) == (own == "p") else twin(net) for net in level_nets if twin(net) != net}):
+            if not slots or slots[-1] != SHIELD:
+                slots += [None, SHIELD] if slots else [SHIELD]
+            for net in (first, twin(first)):
+                if net in level_nets:
+                    slots += [None, net]
+            slots += [None, SHIELD]
+    return slots
+
+
+def ordered_plain(nets, own="p"):
+    """Bottom-plate lines in a row gap of an array: by rank, the array's own half first, a free track between two."""
+    slots = []
+    for level in (0, 1, 2):
+        for net in sorted((net for net in nets if rank(net) == level), key=lambda net: (twin(net) != net and p_half(net) != (own == "p"), twin(net) if twin(net) != net and not p_half(net) else net)):
             slots += [None, net] if slots else [net]
     return slots
 
 
 def channel(layout, terminals, edge, up, tracks):
-    """Metal2 stubs from terminals to one Metal3 track a net, above (up) or below the row edge."""
-    nets = ordered({net for net, _, _, going in terminals if going == up})
-    ys = {net: edge + (0.7 + PITCH * index if up else -(0.72 + PITCH * index)) for index, net in enumerate(nets) if net}
-    for net, x, y, going in terminals:
-        if going != up:
-            continue
+    """Metal2 stubs from terminals to one Metal3 track a net, above (up) or below the row edge; the shield slots
+    become VSS tracks as long as the channel."""
+    going = [(net, x, y) for net, x, y, direction in terminals if direction == up]
+    nets = ordered({net for net, _, _ in going})
+    at = lambda index: edge + (0.7 + PITCH * index if up else -(0.72 + PITCH * index))
+    ys = {net: at(index) for index, net in enumerate(nets) if net and net != SHIELD}
+    for index, net in enumerate(nets):
+        if net == SHIELD:
+            tracks["VSS", snap(at(index))].append(max(x for _, x, _ in going))
+    for net, x, y in going:
         ty = ys[net]
         layout.rect(METAL2, x - STUB / 2, y - (0.145 if up else -0.145), x + STUB / 2, ty + (0.145 if up else -0.145))
         layout.square(VIA2, x, ty, VIA)
@@ -323,6 +361,7 @@ def cap_array(layout, columns, y, pcells, channel_top, tracks_bottom, order=None
     (in the given order). Each bottom plate reaches down with a Metal5 tab into the gap below its row, where Via4
     and Via3 take it to a Metal3 line of its net: no line runs under another net's plate. Returns the array's top."""
     side = lambda cell: pcells[cell].bounding_box()[1][0] - 0.6
+    own = "n" if order and order[0] == "SUMN" else "p"
     rows = max(len(column) for column in columns)
     heights = [max(side(column[r][0]) for column in columns if r < len(column)) for r in range(rows)]
     row_y = [y + ROW_GAP + sum(heights[:r]) + r * (1.2 + ROW_GAP) for r in range(rows)]
@@ -347,7 +386,7 @@ def cap_array(layout, columns, y, pcells, channel_top, tracks_bottom, order=None
         for r, (cell, top, bottom) in enumerate(column):
             layout.place(pcells[cell], x, row_y[r])
             layout.square(TOPVIA2, line_x[top], row_y[r] + side(cell) / 2, 0.9)
-            bottoms = ordered({col[r][2] for col in columns if r < len(col)})
+            bottoms = ordered_plain({col[r][2] for col in columns if r < len(col)}, own)
             gap = row_y[r] - 0.6 - ROW_GAP
             by = snap(gap + 0.9 + PITCH * bottoms.index(bottom))
             cx = snap(x + side(cell) / 2)
@@ -387,6 +426,7 @@ def main():
     matched = {
         "Mn1": (["XMn1_p", "XMn1_n"], "interleaved"),
         "Mp1": (["XMp1_p", "XMp1_n"], "interleaved"),
+        "M1": (["XM1_p", "XM1_n"], "interleaved"),
         "Mn2": (["XMn21_p", "XMn22_p", "XMn21_n", "XMn22_n"], "centroid"),
         "Mp2": (["XMp21_p", "XMp22_p", "XMp21_n", "XMp22_n"], "centroid"),
     }
@@ -413,7 +453,10 @@ def main():
         else:
             order = names + names[::-1]
         rail = "VDD" if "pmos" in mos[names[0]]["model"] else "VSS"
-        units_of[group] = [(key, rail, rail, rail)] + [(key, *terminals(name)) for name in order] + [(key, rail, rail, rail)]
+        # an interleaved row is the mirror image of itself with the halves exchanged: its right half's units flipped
+        flipped = lambda index, name: terminals(name)[::-1] if style == "interleaved" and index >= count else terminals(name)
+        units_of[group] = ([(key, rail, rail, rail)] + [(key, *flipped(index, name)) for index, name in enumerate(order)]
+                           + [(key, rail, rail, rail)])
     grouped = {name for names, _ in matched.values() for name in names}
 
     def single(name):
@@ -429,7 +472,11 @@ def main():
         """The switches on floating nets first, set apart from those on switching nets."""
         units = [single(n) for n in rest if mos[n]["model"] == model and n.startswith("XSw") and not cascode_switch(n)]
         floating = [unit for unit in units if min(map(rank, unit[1:])) == 0]
-        return floating + [None] + [unit for unit in units if unit not in floating]
+        others = [unit for unit in units if unit not in floating]
+        # the N half's switch flipped, so that the two switches face each other with their gate nodes
+        floating = [(unit[0], *unit[1:][::-1]) if any(twin(net) != net and not p_half(net) for net in unit[1:]) else unit
+                    for unit in floating]
+        return floating + [None] + others
 
     switches_n, switches_p = switches("sg13_lv_nmos"), switches("sg13_lv_pmos")
     # the cascode gates' switches sit between the input rows, a row or two from the cascodes they swap
@@ -466,6 +513,7 @@ def main():
     rows = [
         ("switches_n", "nmos", switches_n),
         ("bias_n", "nmos", bias_n),
+        ("source_n", "nmos", units_of["M1"]),
         ("cascode_n", "nmos", units_of["Mn2"]),
         ("input_n", "nmos", units_of["Mn1"]),
         ("swap_n", "nmos", swap_n),
@@ -531,16 +579,34 @@ def main():
     for net, ty in list(tracks) + list(channel_top) + list(tracks_bottom):
         places[net].add(ty)
     # The band of trunks stands left of the rows, so that no track runs farther than its row. The switching nets'
-    # trunks stand nearest, so that their tracks cross no other trunk.
+    # trunks stand nearest, so that their tracks cross no other trunk. The trunks of a net's two halves stand side by
+    # side between two VSS shields, so that both halves' tracks cross the same trunks and each trunk has the same
+    # neighbours as its twin.
     left = layout.top.bounding_box()[0][0]
-    trunk_nets = sorted({net for net, ys in places.items() if len(ys) > 1} | set(ports), key=lambda net: (-rank(net), net))
-    trunk_x = {net: snap(left - 3.0 - TRUNK_PITCH * index) for index, net in enumerate(trunk_nets)}
+    wanted = {net for net, ys in places.items() if len(ys) > 1} | set(ports)
+    sequence = []
+    for level in (2, 1, 0):
+        level_nets = {net for net in wanted if rank(net) == level}
+        sequence += sorted(net for net in level_nets if twin(net) == net)
+        for first in sorted({net if p_half(net) else twin(net) for net in level_nets if twin(net) != net}):
+            if not sequence or sequence[-1] != SHIELD:
+                sequence.append(SHIELD)
+            sequence += [net for net in (first, twin(first)) if net in level_nets] + [SHIELD]
+    trunk_x, shields = {}, []
+    for index, net in enumerate(sequence):
+        x = snap(left - 3.0 - TRUNK_PITCH * index)
+        if net == SHIELD:
+            shields.append(x)
+        else:
+            trunk_x[net] = x
 
     for (net, ty), xs in list(tracks.items()) + list(tracks_bottom.items()):
         x0 = trunk_x.get(net, min(xs))
-        layout.rect(METAL3, x0 - 0.15, ty - TRACK / 2, max(xs) + 0.25, ty + TRACK / 2)
+        taps = [x0] + (shields if net == "VSS" else [])
+        layout.rect(METAL3, min(taps) - 0.15, ty - TRACK / 2, max(xs) + 0.25, ty + TRACK / 2)
         if net in trunk_x:
-            layout.square(VIA3, x0, ty, VIA)
+            for x in taps:
+                layout.square(VIA3, x, ty, VIA)
     for (net, ty), xs in channel_top.items():
         x0 = trunk_x.get(net, min(xs))
         layout.rect(TOPMETAL1, x0 - 1.0, ty - 1.0, max(xs) + 1.0, ty + 1.0)
@@ -549,6 +615,10 @@ def main():
             layout.square(TOPVIA1, x0, ty, 0.42)
             layout.square(METAL5, x0, ty, 0.62)
             layout.square(VIA4, x0, ty, VIA)
+    # shields from the lowest VSS track to the top of the halves' trunks
+    halves_top = max(y for net, ys in places.items() if twin(net) != net for y in ys) + 0.4
+    for x in shields:
+        layout.rect(METAL4, x - TRACK / 2, min(places["VSS"]) - 0.4, x + TRACK / 2, halves_top)
     for net, x in trunk_x.items():
         ys = sorted(places.get(net, ()))
         if not ys:
