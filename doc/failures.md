@@ -219,10 +219,14 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
 - **An offset that only the extraction has.** In the CI run of 2026-12-20 21:00, the first in which the offset bench
   simulates int1's extraction, every sample read about -1.0 mV at ss_cold and -3.2 mV at ff_hot, where the schematic of
   the same sizes had read -230 .. 309 uV over the same seeds with the earlier bench. The extracted netlist
-  (`signoff extract signoff/int1.toml int1`) couples the two halves' floating nodes unequally: gn_p to gp_n 13.2 fF but
-  gn_n to gp_p 0.17 fF, and fn_p to fp_n 11.0 fF but fn_n to fp_p 0.77 fF. That asymmetry is the first suspect; it was
-  read from the netlist and not yet tried in a simulation. The drawing's gate routing has to give each half the same
-  couplings. Pending (offset).
+  (`signoff extract signoff/int1.toml int1`) coupled the two halves' floating nodes unequally: gn_p to gp_n 13.2 fF
+  but gn_n to gp_p 0.17 fF, fn_p to fp_n 11.0 fF but fn_n to fp_p 0.77 fF, fp_p to gn_n 7.9 fF but fp_n to gn_p
+  0.05 fF. Tried on ff_hot sample 1 (seed 1), in copies of that run's deck (build/dev, not committed): the
+  extraction read -2754.9 uV (int1's share -2892.2 uV); with each of its 231 wiring capacitors raised to its mirror
+  twin's value (the same nets with the halves exchanged) it read 161.9 uV (int1's share 24.7 uV), and with only the 10
+  capacitors among gn, gp, fn and fp balanced 238.6 uV (101.4 uV). The three largest were trunks that stood side by
+  side in the band left of the rows, sorted by name (fn_p beside fp_n, fp_p beside gn_n, gn_p beside gp_n); the
+  fix is in "Layout of int1", below. The offset row is left with one ff_hot sample over (doc/offset_listing.md).
 - **The circuit fault went uncaught.** In the CI run of 2026-12-20 21:00, the cascode fault, a patch of int1's
   schematic, no longer failed int1_gain: that row now simulates int1's extraction, which the schematic does not draw.
   The fault is now aimed at int1's LVS, which the patched schematic fails against the drawing.
@@ -286,4 +290,19 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   free track between any two tracks brought these to 10 fF and 25 fF, and the settling to 6.14 us (tt), 7.80 us
   (ss_cold) and 5.37 us (ff_hot). At ss_cold the N half is the slower: the vcn dip at the swap leaves Mn1's drain
   near 145 mV, and the tail follows vcn's recovery through its 40 nA stack.
-
+- **The halves' floating nets drawn unlike.** The trunks stood in name order and the tracks of a channel too, so
+  each floating net had a neighbour of the other half that its twin lacked (above, Offset bench and the offset row);
+  M1_p and M1_n stood side by side at the end of the bias row, and the N half's gate switch faced the P half's
+  one with its floating-source node. The trunks and tracks of a net's two halves now stand side by side between two
+  VSS shields (the shield trunks tied by every VSS track, which runs to the farthest of them), in the same order in
+  every channel, so that both halves' tracks cross the same trunks; each interleaved row is the mirror image of
+  itself with the halves exchanged (its right half's units flipped); M1_p and M1_n interleave in a row of their own;
+  the N half's gate switches are flipped to face the P half's with their gate nodes. Largest cross-half
+  differences left: 1.3 fF (fn_n to fp_p 6.15 fF, fn_p to fp_n 4.87 fF) and 0.17 fF between a gate and its own
+  half's floating source, from Metal2 stubs of the N half that reach one track farther; with every wiring capacitor
+  balanced as above, ff_hot sample 1 moved from 38.2 to 37.3 uV of int1 share. DRC and LVS clean, int1_gain 68.7 /
+  68.7 / 69.4 dB at tt / ss_cold / ff_hot (`signoff run -j 2 signoff/int1.toml`, SIGNOFF PASS, 2026-12-21); on the
+  extraction int1_settle 6.38 / 7.88 / 4.96 us, int1_loop 63.7 deg at worst (`signoff sim signoff/mocza.toml BENCH
+  --corner tt,ss_cold,ff_hot`, 2026-12-21; 6.14 / 7.80 / 5.37 us before); gn_p carries 192 fF of wiring (175 fF
+  before). Offset on the extraction: 39 of 40 samples within +-250 uV, int1's share 36.9 uV (ss_cold) and 68.6 uV
+  (ff_hot) sigma (`make offset-listing OFFSET_JOBS=2`, 2026-12-21, doc/offset_listing.md).

@@ -14,55 +14,73 @@ int1, with the mismatch of the DAC's switches.
 
 ## Run
 
-`make offset-listing OFFSET_JOBS=2` on 2026-12-20 (19:34 to 19:58 UTC), which runs
+`make offset-listing OFFSET_JOBS=2` on 2026-12-21 (00:47 to 01:12 UTC), which runs
 `signoff sim signoff/mocza.toml offset --corner C --samples 20 -j 2` at ss_cold and at ff_hot and lists the logs
-with `benches/offset_listing.py`. Schematics (int1 as committed in bd7910a), no layout. Every one of the 40 runs
-finished. int1 went back to its drawn sizes afterwards (commit b88c4f7), because the resized drawing missed int1_settle
-at ss_cold, and the CI run of 2026-12-20 21:00 simulates the drawn int1's extraction, whose own offset is about
--1.0 mV at ss_cold and -3.2 mV at ff_hot (doc/failures.md).
+with `benches/offset_listing.py`. int1 is its extracted layout (layout/int1.py as committed in defa06e, drawn sizes:
+Mn1 at L = 3 um, Mn21 and Mn22 alike); bias, clkgen and the DAC are schematics. Every one of the 40 runs finished.
+39 of 40 samples are within +-250 uV; ff_hot sample 7 reads 275.3 uV, 177.5 uV of it int1's. Sample 16, whose DAC
+share alone is 251.7 uV, passes at both corners here: its int1 share is -36.1 and -21.3 uV.
 
 | Corner | Sample | offset_uv | dac_share_uv | int1_share_uv | Within +-250 uV |
 |---|---|---|---|---|---|
-| ss_cold | 1 | 149.3 | 137.2 | 12.1 | yes |
-| ss_cold | 2 | 40.7 | 33.8 | 6.9 | yes |
-| ss_cold | 3 | 23.2 | 10.5 | 12.6 | yes |
-| ss_cold | 4 | -19.4 | -45.3 | 25.9 | yes |
-| ss_cold | 5 | -199.8 | -182.7 | -17.1 | yes |
-| ss_cold | 6 | 76.0 | 34.2 | 41.7 | yes |
-| ss_cold | 7 | 142.6 | 97.8 | 44.8 | yes |
-| ss_cold | 8 | -33.2 | -46.6 | 13.3 | yes |
-| ss_cold | 9 | -110.1 | -110.4 | 0.3 | yes |
-| ss_cold | 10 | 34.4 | 49.2 | -14.8 | yes |
-| ss_cold | 11 | -0.0 | -2.7 | 2.6 | yes |
-| ss_cold | 12 | -58.2 | -17.6 | -40.6 | yes |
-| ss_cold | 13 | -15.4 | -2.1 | -13.2 | yes |
-| ss_cold | 14 | 12.0 | 40.7 | -28.7 | yes |
-| ss_cold | 15 | -80.6 | -119.7 | 39.1 | yes |
-| ss_cold | 16 | 273.2 | 251.7 | 21.4 | no |
-| ss_cold | 17 | -72.7 | -61.3 | -11.4 | yes |
-| ss_cold | 18 | 44.5 | 48.9 | -4.4 | yes |
-| ss_cold | 19 | 146.1 | 129.6 | 16.4 | yes |
-| ss_cold | 20 | -23.5 | -25.4 | 2.0 | yes |
-| ff_hot | 1 | 165.2 | 137.2 | 28.0 | yes |
-| ff_hot | 2 | 64.4 | 33.8 | 30.6 | yes |
-| ff_hot | 3 | -21.3 | 10.5 | -31.8 | yes |
-| ff_hot | 4 | 25.4 | -45.3 | 70.7 | yes |
-| ff_hot | 5 | -180.6 | -182.7 | 2.1 | yes |
-| ff_hot | 6 | 97.8 | 34.2 | 63.6 | yes |
-| ff_hot | 7 | 195.9 | 97.8 | 98.1 | yes |
-| ff_hot | 8 | -5.1 | -46.6 | 41.4 | yes |
-| ff_hot | 9 | -147.5 | -110.4 | -37.1 | yes |
-| ff_hot | 10 | 15.5 | 49.2 | -33.7 | yes |
-| ff_hot | 11 | 23.4 | -2.7 | 26.0 | yes |
-| ff_hot | 12 | -91.5 | -17.6 | -73.9 | yes |
-| ff_hot | 13 | -3.4 | -2.1 | -1.2 | yes |
-| ff_hot | 14 | 30.3 | 40.7 | -10.4 | yes |
-| ff_hot | 15 | -86.9 | -119.7 | 32.7 | yes |
-| ff_hot | 16 | 294.9 | 251.7 | 43.2 | no |
-| ff_hot | 17 | -101.6 | -61.3 | -40.3 | yes |
-| ff_hot | 18 | 29.6 | 48.9 | -19.3 | yes |
-| ff_hot | 19 | 178.5 | 129.6 | 48.8 | yes |
-| ff_hot | 20 | -30.7 | -25.4 | -5.2 | yes |
+| ss_cold | 1 | 160.7 | 137.2 | 23.5 | yes |
+| ss_cold | 2 | 46.7 | 33.8 | 12.8 | yes |
+| ss_cold | 3 | 64.1 | 10.5 | 53.6 | yes |
+| ss_cold | 4 | 4.7 | -45.3 | 50.0 | yes |
+| ss_cold | 5 | -190.0 | -182.7 | -7.3 | yes |
+| ss_cold | 6 | 52.1 | 34.2 | 17.8 | yes |
+| ss_cold | 7 | 163.3 | 97.8 | 65.5 | yes |
+| ss_cold | 8 | 8.9 | -46.6 | 55.5 | yes |
+| ss_cold | 9 | -139.3 | -110.4 | -29.0 | yes |
+| ss_cold | 10 | 10.4 | 49.2 | -38.8 | yes |
+| ss_cold | 11 | -24.1 | -2.7 | -21.4 | yes |
+| ss_cold | 12 | -25.2 | -17.6 | -7.7 | yes |
+| ss_cold | 13 | 23.4 | -2.1 | 25.6 | yes |
+| ss_cold | 14 | 46.0 | 40.7 | 5.2 | yes |
+| ss_cold | 15 | -59.9 | -119.7 | 59.8 | yes |
+| ss_cold | 16 | 215.6 | 251.7 | -36.1 | yes |
+| ss_cold | 17 | -112.7 | -61.3 | -51.4 | yes |
+| ss_cold | 18 | 28.6 | 48.9 | -20.3 | yes |
+| ss_cold | 19 | 98.9 | 129.6 | -30.7 | yes |
+| ss_cold | 20 | -41.3 | -25.4 | -15.8 | yes |
+| ff_hot | 1 | 175.5 | 137.2 | 38.2 | yes |
+| ff_hot | 2 | 173.5 | 33.8 | 139.7 | yes |
+| ff_hot | 3 | 124.1 | 10.5 | 113.5 | yes |
+| ff_hot | 4 | 87.1 | -45.3 | 132.4 | yes |
+| ff_hot | 5 | -203.0 | -182.7 | -20.4 | yes |
+| ff_hot | 6 | 14.9 | 34.2 | -19.4 | yes |
+| ff_hot | 7 | 275.3 | 97.8 | 177.5 | no |
+| ff_hot | 8 | -6.7 | -46.6 | 39.9 | yes |
+| ff_hot | 9 | -92.2 | -110.4 | 18.2 | yes |
+| ff_hot | 10 | 59.2 | 49.2 | 10.0 | yes |
+| ff_hot | 11 | -83.7 | -2.7 | -81.0 | yes |
+| ff_hot | 12 | 61.9 | -17.6 | 79.5 | yes |
+| ff_hot | 13 | 37.1 | -2.1 | 39.2 | yes |
+| ff_hot | 14 | 19.9 | 40.7 | -20.8 | yes |
+| ff_hot | 15 | -56.1 | -119.7 | 63.6 | yes |
+| ff_hot | 16 | 230.4 | 251.7 | -21.3 | yes |
+| ff_hot | 17 | -92.9 | -61.3 | -31.6 | yes |
+| ff_hot | 18 | 1.5 | 48.9 | -47.4 | yes |
+| ff_hot | 19 | 145.2 | 129.6 | 15.6 | yes |
+| ff_hot | 20 | 47.2 | -25.4 | 72.7 | yes |
+
+| Corner | Samples | sd offset_uv | sd dac_share_uv | sd int1_share_uv | mean int1_share_uv |
+|---|---|---|---|---|---|
+| ff_hot | 20 | 119.6 | 98.4 | 68.6 | 34.9 |
+| ss_cold | 20 | 100.2 | 98.4 | 36.9 | 5.5 |
+| all | 40 | 109.9 | 97.1 | 56.4 | 20.2 |
+
+int1's share has a sigma of 36.9 uV (ss_cold) and 68.6 uV (ff_hot) against R6's 20 uV budget, near the 47 and
+77 uV that the schematic of the same sizes gave in the review's decks. Before the halves were drawn alike
+(doc/failures.md, Layout of int1), the same bench read -1206 .. -728 uV at ss_cold and -3500 .. -2754 uV at ff_hot
+on the extraction.
+
+## Earlier run: the resized int1 on the schematic
+
+`make offset-listing OFFSET_JOBS=2` on 2026-12-20 (19:34 to 19:58 UTC), schematics only, int1 as committed in
+bd7910a (Mn1 at L = 5 um, Mn22 three times wider, M1 at L = 4 um); int1 went back to its drawn sizes afterwards
+(commit b88c4f7), because the resized drawing missed int1_settle at ss_cold. 2 of 40 samples were over 250 uV, both
+sample 16 (273.2 uV at ss_cold, 294.9 uV at ff_hot).
 
 | Corner | Samples | sd offset_uv | sd dac_share_uv | sd int1_share_uv | mean int1_share_uv |
 |---|---|---|---|---|---|
@@ -79,7 +97,11 @@ the area gives for 128 units, and sample 16 alone takes 251.7 uV of the 250 uV l
 - Known case: a throw-away DAC copy whose unit p0 (at VREFP in PH2) has 1 % more area, run at tt without mismatch,
   reads dac_share_uv = -62.0 uV and offset_uv = -53.6 uV, against 0.0 and 8.3 uV for the plain DAC: the offset moves
   by -61.9 uV, as the share says. A whole 1 % of a 100 fF unit at 0.4 V over 6.4 pF is -62.5 uV.
-- Nominal runs without mismatch: 8.3 uV at tt (the first bench read 8.8 uV), 2.7 uV at ss_cold, 13.7 uV at ff_hot.
+- Nominal runs on the extraction of defa06e without mismatch: -4.6 uV at ss_cold and 0.6 uV at ff_hot (`ngspice -b run.sp`
+  in copies of the listing's sample-1 run folders with the kit's corner libraries taken without `_mismatch`,
+  2026-12-21). Before the halves were drawn alike, the extraction's samples all sat near -1.0 mV (ss_cold) and
+  -3.1 mV (ff_hot).
+- Nominal runs on the schematic without mismatch: 8.3 uV at tt (the first bench read 8.8 uV), 2.7 uV at ss_cold, 13.7 uV at ff_hot.
 - Solver: ss_cold sample 16 reads 273.212, 273.170, 273.045 and 273.083 uV at reltol 3e-5, 1e-4, 2e-4 and 3e-4. The
   whole listing run again at reltol 3e-4 (2026-12-20, 20:03 to 20:19 UTC, `-j 3`) stayed within 0.84 uV of the table
   above in 39 samples (median 0.19 uV); its ss_cold sample 2 stopped with "timestep too small" on VREFP, so the
