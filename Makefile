@@ -13,7 +13,7 @@ VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl layout lint test conv conv-ends conv-tight offset-listing check signoff clean
+.PHONY: all setup gmid rtl layout layout-picture lint test conv conv-ends conv-tight offset-listing check signoff clean
 
 all: gmid rtl layout
 
@@ -42,6 +42,10 @@ layout: build/layout/int1.gds
 build/layout/int1.gds: layout/int1.py spice/int1.spice
 	@$(LAYOUT_PYTHON) -c "import gdstk, klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet -r requirements.txt
 	$(LAYOUT_PYTHON) layout/int1.py $@
+
+# the layout picture of doc/, from the GDS that `make layout` builds
+layout-picture: build/layout/int1.gds
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/int1.gds doc/int1_layout.png
 
 lint:
 	verilator --lint-only -Wall --top-module mocza_ctrl_cosim $(RTL)
