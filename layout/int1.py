@@ -270,6 +270,10 @@ def p_half(net):
 SHIELD = "shield"
 
 
+def is_gate(net):
+    return re.fullmatch(r"g[np]_[pn]", net) is not None
+
+
 def ordered(nets, own="p"):
     """Tracks of a channel: floating nets, quiet nets, switching nets, a free track between any two (the cascode
     gate and bias lines swing apart at every swap). The two halves' twins lie side by side between two VSS shield
@@ -282,10 +286,15 @@ def ordered(nets, own="p"):
         for first in sorted({net if p_half(net) == (own == "p") else twin(net) for net in level_nets if twin(net) != net}):
             if not slots or slots[-1] != SHIELD:
                 slots += [None, SHIELD] if slots else [SHIELD]
-            for net in (first, twin(first)):
-                if net in level_nets:
+            pair = [net for net in (first, twin(first)) if net in level_nets]
+            if is_gate(first):
+                # the gates of the two halves, which swing apart, each between shields two free tracks away
+                for net in pair:
+                    slots += [None, None, net, None, None, SHIELD]
+            else:
+                for net in pair:
                     slots += [None, net]
-            slots += [None, SHIELD]
+                slots += [None, SHIELD]
     return slots
 
 
@@ -367,7 +376,9 @@ def cap_array(layout, columns, y, pcells, channel_top, tracks_bottom, order=None
     row_y = [y + ROW_GAP + sum(heights[:r]) + r * (1.2 + ROW_GAP) for r in range(rows)]
     top_of_array = row_y[-1] + heights[-1]
     top_nets = sorted({top for column in columns for _, top, _ in column}, key=lambda net: (order or []).index(net) if net in (order or []) else net)
-    channel_y = {net: top_of_array + 2.8 + TM1_PITCH * index for index, net in enumerate(top_nets)}
+    # the other half's summing-node line one pitch farther from the gate lines
+    channel_y = {net: top_of_array + 2.8 + TM1_PITCH * (index + (order is not None and net == order[-1]))
+                 for index, net in enumerate(top_nets)}
 
     x = 0.6
     for column in columns:
@@ -415,20 +426,15 @@ def main():
         sys.exit(f"no drawing for {sorted(unknown)}")
 
     # MATCHED GROUPS
-    def split(name, parts):
-        d = mos[name]
-        return d["w"] / parts, d["l"]
-
-    def unit_count(name):
-        d = mos[name]
-        return d["ng"] if d["ng"] > 1 else max(2, 2 * round(d["w"] / 8.0))
-
+    # Mn1, Mp1 and M1 of the two halves interleave unit by unit. The cascodes of a row match in pairs across the
+    # halves (Mn21_p with Mn21_n, Mn22_p with Mn22_n): units of one width, half of each device left of the centre and
+    # its mirror image right of it, so that every device's centroid sits at the row's centre.
     matched = {
-        "Mn1": (["XMn1_p", "XMn1_n"], "interleaved"),
-        "Mp1": (["XMp1_p", "XMp1_n"], "interleaved"),
-        "M1": (["XM1_p", "XM1_n"], "interleaved"),
-        "Mn2": (["XMn21_p", "XMn22_p", "XMn21_n", "XMn22_n"], "centroid"),
-        "Mp2": (["XMp21_p", "XMp22_p", "XMp21_n", "XMp22_n"], "centroid"),
+        "Mn1": ([("XMn1_p", "XMn1_n")], "interleaved"),
+        "Mp1": ([("XMp1_p", "XMp1_n")], "interleaved"),
+        "M1": ([("XM1_p", "XM1_n")], "interleaved"),
+        "Mn2": ([("XMn21_p", "XMn21_n"), ("XMn22_p", "XMn22_n")], "centroid"),
+        "Mp2": ([("XMp21_p", "XMp21_n"), ("XMp22_p", "XMp22_n")], "centroid"),
     }
     requests, units_of = {}, {}
 
@@ -441,22 +447,48 @@ def main():
         drain, gate, source, _ = mos[name]["nodes"]
         return source, gate, drain
 
-    for group, (names, style) in matched.items():
-        count = unit_count(names[0]) if style == "interleaved" else 2
-        for name in names:
-            if unit_count(name) != unit_count(names[0]) or (mos[name]["w"], mos[name]["l"]) != (mos[names[0]]["w"], mos[names[0]]["l"]):
-                sys.exit(f"{name} differs from {names[0]}: its matched group needs equal devices")
-        width, length = split(names[0], count)
-        key = request(mos[names[0]]["model"], width, length, 1)
-        if style == "interleaved":
-            order = [names[index % 2 if (index // 2) % 2 == 0 else 1 - index % 2] for index in range(2 * count)]
-        else:
-            order = names + names[::-1]
-        rail = "VDD" if "pmos" in mos[names[0]]["model"] else "VSS"
-        # an interleaved row is the mirror image of itself with the halves exchanged: its right half's units flipped
-        flipped = lambda index, name: terminals(name)[::-1] if style == "interleaved" and index >= count else terminals(name)
+    def interleaved(pair):
+        d = mos[pair[0]]
+        count = d["ng"] if d["ng"] > 1 else max(2, 2 * round(d["w"] / 8.0))
+        order = [pair[index % 2 if (index // 2) % 2 == 0 else 1 - index % 2] for index in range(2 * count)]
+        return d["w"] / count, d["l"], order
+
+    def centroid(pairs):
+        """Units as wide as half the narrowest device; a mirror-symmetric row in which each device's units spread
+        evenly over each half."""
+        lengths = {mos[name]["l"] for pair in pairs for name in pair}
+        if len(lengths) != 1:
+            sys.exit(f"{pairs}: a centroid row needs one channel length")
+        unit = min(mos[name]["w"] for pair in pairs for name in pair) / 2
+        counts = {}
+        for pair in pairs:
+            for name in pair:
+                count = mos[name]["w"] / unit
+                if abs(count - round(count)) > 1e-6 or round(count) % 2 or mos[name]["ng"] != 1:
+                    sys.exit(f"{name}: w={mos[name]['w']}u is no even number of {unit}u units")
+                counts[name] = round(count) // 2
+        names = [pair[0] for pair in pairs] + [pair[1] for pair in pairs]
+        total = sum(counts.values())
+        left, placed = [], dict.fromkeys(names, 0)
+        for position in range(total):
+            name = max(names, key=lambda one: (counts[one] * (position + 1) / total - placed[one], -names.index(one)))
+            placed[name] += 1
+            left.append(name)
+        return unit, lengths.pop(), left + left[::-1]
+
+    for group, (pairs, style) in matched.items():
+        for pair in pairs:
+            first, second = (mos[name] for name in pair)
+            if (first["w"], first["l"], first["ng"]) != (second["w"], second["l"], second["ng"]):
+                sys.exit(f"{pair[1]} differs from {pair[0]}: its matched pair needs equal devices")
+        width, length, order = interleaved(pairs[0]) if style == "interleaved" else centroid(pairs)
+        key = request(mos[pairs[0][0]]["model"], width, length, 1)
+        rail = "VDD" if "pmos" in mos[pairs[0][0]]["model"] else "VSS"
+        # each row is its own mirror image: the units right of its centre flipped
+        flipped = lambda index, name: terminals(name)[::-1] if index >= len(order) // 2 else terminals(name)
         units_of[group] = ([(key, rail, rail, rail)] + [(key, *flipped(index, name)) for index, name in enumerate(order)]
                            + [(key, rail, rail, rail)])
+    matched = {group: ([name for pair in pairs for name in pair], style) for group, (pairs, style) in matched.items()}
     grouped = {name for names, _ in matched.values() for name in names}
 
     def single(name):
@@ -591,13 +623,18 @@ def main():
         for first in sorted({net if p_half(net) else twin(net) for net in level_nets if twin(net) != net}):
             if not sequence or sequence[-1] != SHIELD:
                 sequence.append(SHIELD)
-            sequence += [net for net in (first, twin(first)) if net in level_nets] + [SHIELD]
+            pair = [net for net in (first, twin(first)) if net in level_nets]
+            if is_gate(first):
+                for net in pair:
+                    sequence += [None, net, None, SHIELD]
+            else:
+                sequence += pair + [SHIELD]
     trunk_x, shields = {}, []
     for index, net in enumerate(sequence):
         x = snap(left - 3.0 - TRUNK_PITCH * index)
         if net == SHIELD:
             shields.append(x)
-        else:
+        elif net:
             trunk_x[net] = x
 
     for (net, ty), xs in list(tracks.items()) + list(tracks_bottom.items()):
