@@ -203,7 +203,9 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   on node vrefp (24.58 us, 6.25e-19 s step), and the bench at reltol 3e-4 stopped the same way at ss_cold sample 2
   (21.57 us, 40 ns after PH2 of cycle 1 began), as ss_cold sample 11 of the first bench did. Each stop sits in the
   DAC's rail switching as PH2 starts and hangs on the step sequence; the DAC is the lead's block and was not changed.
-  The committed bench at reltol 1e-4 ran all 40 samples through.
+  The committed bench at reltol 1e-4 ran all 40 samples through. On int1's extraction of 679ac6b (make offset-listing,
+  2026-12-21) ss_cold sample 12 stopped the same way (11.81 us, 45 ns into PH1 of cycle 1, 6.25e-19 s step on
+  vrefp); the extraction of defa06e had run all 40.
 - **Offset row, attempt 1: small cascodes.** Mn21/Mn22 and Mp21/Mp22 at 2 um2: int1's share about 95 uV (ss_cold)
   and 160 uV (ff_hot) sigma (First integrator and bias, above).
 - **Offset row, attempt 2: the first cut.** Cascodes of 20 um2 (NMOS) and 8 um2 (PMOS): 2 of 40 samples over
@@ -306,3 +308,28 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   --corner tt,ss_cold,ff_hot`, 2026-12-21; 6.14 / 7.80 / 5.37 us before); gn_p carries 192 fF of wiring (175 fF
   before). Offset on the extraction: 39 of 40 samples within +-250 uV, int1's share 36.9 uV (ss_cold) and 68.6 uV
   (ff_hot) sigma (`make offset-listing OFFSET_JOBS=2`, 2026-12-21, doc/offset_listing.md).
+- **Gates of the two halves side by side.** In the drawing above the twin gate trunks and tracks stood 1.2 um apart
+  over their whole length: gn_p to gn_n 40 fF in the resized drawing (below), which the differential settling sees
+  twice. Each gate of a half now stands between two VSS shields two free tracks away (trunks 2.4 um from their
+  shields), its twin beyond the next shield; the other nets' twins stay side by side. The cascodes match in pairs
+  across the halves (Mn21_p with Mn21_n, Mn22_p with Mn22_n, in units of half the narrowest device, as in
+  branch layout2), every matched row is its own mirror image, and the other half's summing-node line above each
+  array lies one pitch farther from the gate lines (gn_p to SUMN 9.9 fF before). gn_p carries 160 fF of wiring,
+  gn_n 175 fF; gn_p to gn_n 3 fF. DRC and LVS clean, int1_gain 68.8 / 69.1 / 69.6 dB at tt / ss_cold / ff_hot
+  (`signoff run -j 2 signoff/int1.toml`, SIGNOFF PASS, 2026-12-21); on the extraction int1_settle 6.30 / 7.77 /
+  4.89 us and int1_loop 63.8 / 63.9 / 64.0 deg (`signoff sim signoff/mocza.toml BENCH --corner tt,ss_cold,ff_hot
+  -j 2`, 2026-12-21). Offset: every measured sample within +-250 uV, int1's share 46.0 uV (ss_cold, 19 samples;
+  sample 12 stopped on vrefp) and 72.5 uV (ff_hot) sigma (doc/offset_listing.md).
+- **The resized int1 in the symmetric drawing settles too slowly.** With the sizes that cut int1's offset on the
+  schematic (spice/int1.spice of bd7910a: Mn1 at L = 5 um, Mn22 three times wider, M1 at L = 4 um; 7.59 us at
+  ss_cold on the schematic), layout/int1.py drew a clean extraction that settled in 8.26 us at ss_cold with every
+  floating net between shields one free track away, and in 8.19 us with the drawing of 679ac6b, against 8 us
+  (`signoff sim signoff/mocza.toml int1_settle --corner ss_cold -j 1` in a work tree of the branch with that
+  schematic, not committed, 2026-12-21). In copies of the 8.26 us deck (build/dev), with the wiring capacitors of
+  one group of nets taken out: all of them 7.47 us; the gates gn and gp 7.94 us; the summing nodes 8.08 us; the
+  outputs and common-mode nodes 8.12 us; the cascode gates and their bias lines 8.23 us; the floating-source nodes
+  fn and fp 8.25 us; Mn1's and Mp1's drains 8.25 us; every device's drawn junction areas given back to the kit's
+  own 8.26 us. The floating-source nodes do not set it: the gates' wiring does, and even none of it leaves 7.94 us,
+  so shorter or farther-shielded gate lines alone cannot give the resized int1 a margin under 8 us. The resized
+  sizes stay off the branch; and on the schematic they gave 22.9 and 43.8 uV (ss_cold, ff_hot), still over the
+  20 uV budget.
