@@ -90,9 +90,12 @@ of wall time, 37 min of one core, with ten runs sharing the eight cores), agains
 - **Conversions that stop.** Six of the nine conversions of the CI run stopped with ngspice's "timestep too small",
   after 7 to 94 cycles, at or shortly after a clock edge. The causes found, the deck's fix
   and what was tried are in `doc/failures.md`; the rows stay pending.
-- **int1's extraction has an offset.** The drawn int1 gives the converter about -1.0 mV of offset at ss_cold and -3.2 mV
-  at ff_hot in every sample, which the schematic does not have; its extracted netlist couples the two halves' floating
-  gates unequally. The conversion errors above carry it.
+- **int1's extraction had an offset.** The drawing of the CI run gave the converter about -1.0 mV of offset at ss_cold
+  and -3.2 mV at ff_hot in every sample: its extracted netlist coupled the two halves' floating gates unequally
+  (doc/failures.md). The halves are now drawn alike (layout of 679ac6b): without mismatch the extraction reads -9.4 uV
+  (ss_cold) and 4.6 uV (ff_hot), and every measured sample of the offset row is within 250 uV, but ss_cold sample 12
+  stopped on vrefp (`make offset-listing`, 2026-12-21, doc/offset_listing.md). The conversion errors above, from
+  the CI run, still carry the old offset.
 - **Decisions and Q between strobes.** In the conversions that ran through, 1 or 2 strobes with 4 to 28 mV at the adder
   were taken with the wrong sign, and Q changed at the comparator's reset or as PH2 rose after 2 to 7 of the 138
   strobes. The comparator decides right within a few ns, and the StrongARM then flips, still strobed, in the solver's

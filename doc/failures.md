@@ -228,7 +228,7 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   twin's value (the same nets with the halves exchanged) it read 161.9 uV (int1's share 24.7 uV), and with only the 10
   capacitors among gn, gp, fn and fp balanced 238.6 uV (101.4 uV). The three largest were trunks that stood side by
   side in the band left of the rows, sorted by name (fn_p beside fp_n, fp_p beside gn_n, gn_p beside gp_n); the
-  fix is in "Layout of int1", below. The offset row is left with one ff_hot sample over (doc/offset_listing.md).
+  fix is in "Layout of int1", below. The offset row stays open: one sample stopped on vrefp (doc/offset_listing.md).
 - **The circuit fault went uncaught.** In the CI run of 2026-12-20 21:00, the cascode fault, a patch of int1's
   schematic, no longer failed int1_gain: that row now simulates int1's extraction, which the schematic does not draw.
   The fault is now aimed at int1's LVS, which the patched schematic fails against the drawing.

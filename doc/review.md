@@ -27,6 +27,6 @@ their schematics. The model is not built.
 | W2 Q not held through the reset | Partly fixed | The set-reset latch is set or cleared only by the latch node that falls, so the reset releases one input at a time; the control takes Q as PH1 rises, one gap after the strobe. conv prints q_hold_errors (Q off the rails, or changed, from 50 ns after a strobe to the next), own row conv_q_hold. In the 12.6-cycle decks Q still changed at the latch's reset or as PH2 rose in 1 or 2 of 12 intervals at tt and ff_hot; the control's decisions were right in every case. Pending. |
 | W3 conversions stop | Open | Gear-2 lost its step at clock edges and the trapezoidal rule rang on the kit buffers' outputs (doc/failures.md); the deck now uses damped trapezoidal steps of at most 200 ns and 1 ns clock edges, which ran the 12.6-cycle decks through at every corner. In the CI run 21:00, conversions still stopped (README); pending. |
 | W4 run time | Missed; recorded | conv prints accepted and rejected points, Newton iterations, sim_minutes and cpu_minutes. A 12.6-cycle deck takes 15,000 to 19,000 Newton iterations (about 12 ms each for the 1,181 devices), so a whole conversion is about 40 min of one core, against 10. Pending conv_runtime and ci_runtime. |
-| W5 offset | Open | The offset bench counts one integration and prints each sample's DAC share and remainder; `make offset-listing` (doc/offset_listing.md): DAC share sigma 98.4 uV, sample 16's DAC share alone 251.7 uV. int1 resized for its residual offset (22.9 uV ss_cold, 43.8 uV ff_hot, schematic) missed int1_settle on its redrawn extraction (8.09 us at ss_cold), so int1 keeps its drawn sizes. On the extraction the offset row reads about -1.0 mV at ss_cold and -3.2 mV at ff_hot in every sample (CI run 21:00). Pending. |
+| W5 offset | Open | The offset bench counts one integration and prints each sample's DAC share and remainder; `make offset-listing` (doc/offset_listing.md): DAC share sigma 98.4 uV, sample 16's DAC share alone 251.7 uV. int1 resized for its residual offset (22.9 uV ss_cold, 43.8 uV ff_hot, schematic) missed int1_settle on its redrawn extraction (8.09 us at ss_cold), so int1 keeps its drawn sizes. On the extraction the offset row read about -1.0 mV at ss_cold and -3.2 mV at ff_hot in every sample (CI run 21:00): the halves' floating nets were coupled unequally. With the halves drawn alike (679ac6b) every measured sample is within 250 uV and int1's share is 46.0 / 72.5 uV sigma (ss_cold / ff_hot), but ss_cold sample 12 stopped on vrefp (make offset-listing, 2026-12-21, doc/offset_listing.md). Pending. |
 | W6 main job fails | Open with W3 | `make conv` runs the +5 % point at tt through the same deck; see W3. |
 | W7 two document folders | Closed | `docs/` folded into `doc/` (commit e356fc9). |
