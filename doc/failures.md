@@ -318,7 +318,9 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   gn_n 175 fF; gn_p to gn_n 3 fF. DRC and LVS clean, int1_gain 68.8 / 69.1 / 69.6 dB at tt / ss_cold / ff_hot
   (`signoff run -j 2 signoff/int1.toml`, SIGNOFF PASS, 2026-12-21); on the extraction int1_settle 6.30 / 7.77 /
   4.89 us and int1_loop 63.8 / 63.9 / 64.0 deg (`signoff sim signoff/mocza.toml BENCH --corner tt,ss_cold,ff_hot
-  -j 2`, 2026-12-21). Offset: every measured sample within +-250 uV, int1's share 46.0 uV (ss_cold, 19 samples;
+  -j 2`, 2026-12-21), int1_gain_mismatch 66.8 dB worst over 20 samples at ss_cold (`signoff sim
+  signoff/mocza.toml int1_gain --corner ss_cold --samples 20 -j 2`, 2026-12-21). Offset: every measured sample
+  within +-250 uV, int1's share 46.0 uV (ss_cold, 19 samples;
   sample 12 stopped on vrefp) and 72.5 uV (ff_hot) sigma (doc/offset_listing.md).
 - **The resized int1 in the symmetric drawing settles too slowly.** With the sizes that cut int1's offset on the
   schematic (spice/int1.spice of bd7910a: Mn1 at L = 5 um, Mn22 three times wider, M1 at L = 4 um; 7.59 us at
