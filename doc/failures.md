@@ -258,7 +258,9 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   on node vrefp (24.58 us, 6.25e-19 s step), and the bench at reltol 3e-4 stopped the same way at ss_cold sample 2
   (21.57 us, 40 ns after PH2 of cycle 1 began), as ss_cold sample 11 of the first bench did. Each stop sits in the
   DAC's rail switching as PH2 starts and hangs on the step sequence; the DAC is the lead's block and was not changed.
-  The committed bench at reltol 1e-4 ran all 40 samples through.
+  The committed bench at reltol 1e-4 ran all 40 samples through. On int1's extraction of 679ac6b (make offset-listing,
+  2026-12-21) ss_cold sample 12 stopped the same way (11.81 us, 45 ns into PH1 of cycle 1, 6.25e-19 s step on
+  vrefp); the extraction of defa06e had run all 40.
 - **Offset row, attempt 1: small cascodes.** Mn21/Mn22 and Mp21/Mp22 at 2 um2: int1's share about 95 uV (ss_cold)
   and 160 uV (ff_hot) sigma (First integrator and bias, above).
 - **Offset row, attempt 2: the first cut.** Cascodes of 20 um2 (NMOS) and 8 um2 (PMOS): 2 of 40 samples over
@@ -274,10 +276,14 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
 - **An offset that only the extraction has.** In the CI run of 2026-12-20 21:00, the first in which the offset bench
   simulates int1's extraction, every sample read about -1.0 mV at ss_cold and -3.2 mV at ff_hot, where the schematic of
   the same sizes had read -230 .. 309 uV over the same seeds with the earlier bench. The extracted netlist
-  (`signoff extract signoff/int1.toml int1`) couples the two halves' floating nodes unequally: gn_p to gp_n 13.2 fF but
-  gn_n to gp_p 0.17 fF, and fn_p to fp_n 11.0 fF but fn_n to fp_p 0.77 fF. That asymmetry is the first suspect; it was
-  read from the netlist and not yet tried in a simulation. The drawing's gate routing has to give each half the same
-  couplings. Pending (offset).
+  (`signoff extract signoff/int1.toml int1`) coupled the two halves' floating nodes unequally: gn_p to gp_n 13.2 fF
+  but gn_n to gp_p 0.17 fF, fn_p to fp_n 11.0 fF but fn_n to fp_p 0.77 fF, fp_p to gn_n 7.9 fF but fp_n to gn_p
+  0.05 fF. Tried on ff_hot sample 1 (seed 1), in copies of that run's deck (build/dev, not committed): the
+  extraction read -2754.9 uV (int1's share -2892.2 uV); with each of its 231 wiring capacitors raised to its mirror
+  twin's value (the same nets with the halves exchanged) it read 161.9 uV (int1's share 24.7 uV), and with only the 10
+  capacitors among gn, gp, fn and fp balanced 238.6 uV (101.4 uV). The three largest were trunks that stood side by
+  side in the band left of the rows, sorted by name (fn_p beside fp_n, fp_p beside gn_n, gn_p beside gp_n); the
+  fix is in "Layout of int1", below. The offset row stays open: one sample stopped on vrefp (doc/offset_listing.md).
 - **The circuit fault went uncaught.** In the CI run of 2026-12-20 21:00, the cascode fault, a patch of int1's
   schematic, no longer failed int1_gain: that row now simulates int1's extraction, which the schematic does not draw.
   The fault is now aimed at int1's LVS, which the patched schematic fails against the drawing.
@@ -348,6 +354,49 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   free track between any two tracks brought these to 10 fF and 25 fF, and the settling to 6.14 us (tt), 7.80 us
   (ss_cold) and 5.37 us (ff_hot). At ss_cold the N half is the slower: the vcn dip at the swap leaves Mn1's drain
   near 145 mV, and the tail follows vcn's recovery through its 40 nA stack.
+- **The halves' floating nets drawn unlike.** The trunks stood in name order and the tracks of a channel too, so
+  each floating net had a neighbour of the other half that its twin lacked (above, Offset bench and the offset row);
+  M1_p and M1_n stood side by side at the end of the bias row, and the N half's gate switch faced the P half's
+  one with its floating-source node. The trunks and tracks of a net's two halves now stand side by side between two
+  VSS shields (the shield trunks tied by every VSS track, which runs to the farthest of them), in the same order in
+  every channel, so that both halves' tracks cross the same trunks; each interleaved row is the mirror image of
+  itself with the halves exchanged (its right half's units flipped); M1_p and M1_n interleave in a row of their own;
+  the N half's gate switches are flipped to face the P half's with their gate nodes. Largest cross-half
+  differences left: 1.3 fF (fn_n to fp_p 6.15 fF, fn_p to fp_n 4.87 fF) and 0.17 fF between a gate and its own
+  half's floating source, from Metal2 stubs of the N half that reach one track farther; with every wiring capacitor
+  balanced as above, ff_hot sample 1 moved from 38.2 to 37.3 uV of int1 share. DRC and LVS clean, int1_gain 68.7 /
+  68.7 / 69.4 dB at tt / ss_cold / ff_hot (`signoff run -j 2 signoff/int1.toml`, SIGNOFF PASS, 2026-12-21); on the
+  extraction int1_settle 6.38 / 7.88 / 4.96 us, int1_loop 63.7 deg at worst (`signoff sim signoff/mocza.toml BENCH
+  --corner tt,ss_cold,ff_hot`, 2026-12-21; 6.14 / 7.80 / 5.37 us before); gn_p carries 192 fF of wiring (175 fF
+  before). Offset on the extraction: 39 of 40 samples within +-250 uV, int1's share 36.9 uV (ss_cold) and 68.6 uV
+  (ff_hot) sigma (`make offset-listing OFFSET_JOBS=2`, 2026-12-21, doc/offset_listing.md).
+- **Gates of the two halves side by side.** In the drawing above the twin gate trunks and tracks stood 1.2 um apart
+  over their whole length: gn_p to gn_n 40 fF in the resized drawing (below), which the differential settling sees
+  twice. Each gate of a half now stands between two VSS shields two free tracks away (trunks 2.4 um from their
+  shields), its twin beyond the next shield; the other nets' twins stay side by side. The cascodes match in pairs
+  across the halves (Mn21_p with Mn21_n, Mn22_p with Mn22_n, in units of half the narrowest device, as in
+  branch layout2), every matched row is its own mirror image, and the other half's summing-node line above each
+  array lies one pitch farther from the gate lines (gn_p to SUMN 9.9 fF before). gn_p carries 160 fF of wiring,
+  gn_n 175 fF; gn_p to gn_n 3 fF. DRC and LVS clean, int1_gain 68.8 / 69.1 / 69.6 dB at tt / ss_cold / ff_hot
+  (`signoff run -j 2 signoff/int1.toml`, SIGNOFF PASS, 2026-12-21); on the extraction int1_settle 6.30 / 7.77 /
+  4.89 us and int1_loop 63.8 / 63.9 / 64.0 deg (`signoff sim signoff/mocza.toml BENCH --corner tt,ss_cold,ff_hot
+  -j 2`, 2026-12-21), int1_gain_mismatch 66.8 dB worst over 20 samples at ss_cold (`signoff sim
+  signoff/mocza.toml int1_gain --corner ss_cold --samples 20 -j 2`, 2026-12-21). Offset: every measured sample
+  within +-250 uV, int1's share 46.0 uV (ss_cold, 19 samples;
+  sample 12 stopped on vrefp) and 72.5 uV (ff_hot) sigma (doc/offset_listing.md).
+- **The resized int1 in the symmetric drawing settles too slowly.** With the sizes that cut int1's offset on the
+  schematic (spice/int1.spice of bd7910a: Mn1 at L = 5 um, Mn22 three times wider, M1 at L = 4 um; 7.59 us at
+  ss_cold on the schematic), layout/int1.py drew a clean extraction that settled in 8.26 us at ss_cold with every
+  floating net between shields one free track away, and in 8.19 us with the drawing of 679ac6b, against 8 us
+  (`signoff sim signoff/mocza.toml int1_settle --corner ss_cold -j 1` in a work tree of the branch with that
+  schematic, not committed, 2026-12-21). In copies of the 8.26 us deck (build/dev), with the wiring capacitors of
+  one group of nets taken out: all of them 7.47 us; the gates gn and gp 7.94 us; the summing nodes 8.08 us; the
+  outputs and common-mode nodes 8.12 us; the cascode gates and their bias lines 8.23 us; the floating-source nodes
+  fn and fp 8.25 us; Mn1's and Mp1's drains 8.25 us; every device's drawn junction areas given back to the kit's
+  own 8.26 us. The floating-source nodes do not set it: the gates' wiring does, and even none of it leaves 7.94 us,
+  so shorter or farther-shielded gate lines alone cannot give the resized int1 a margin under 8 us. The resized
+  sizes stay off the branch; and on the schematic they gave 22.9 and 43.8 uV (ss_cold, ff_hot), still over the
+  20 uV budget.
 
 
 ## Real-number model and its parameters
