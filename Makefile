@@ -14,7 +14,7 @@ VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl tb model logic-bench logic-flow layout lint test conv conv-ends conv-tight icm-range offset-listing crossed check signoff clean
+.PHONY: all setup gmid rtl tb model logic-bench logic-flow layout lint test conv conv-ends conv-tight icm-range offset-listing crossed datasheet-data datasheet-plots check signoff clean
 
 all: gmid rtl tb model layout
 
@@ -116,6 +116,28 @@ crossed: setup layout
 			> $(CROSSED_OUT)/$$corner.log 2>&1 || status=1; \
 		grep -E "^row|runs? failed|not measured" $(CROSSED_OUT)/$$corner.log | sed "s/^/$$corner: /"; done; \
 	exit $$status
+
+# DATASHEET: THE RUNS BEHIND ITS PLOTS (ABOUT 25 MIN OF ONE CORE), THEN THE PLOTS FROM doc/plots/data
+SHEET_OUT ?= build/signoff/datasheet
+datasheet-data: setup layout model
+	$(SIGNOFF) sim signoff/mocza.toml int1_stair --corner ss_cold -j 1 --out $(SHEET_OUT)/stair_ss_cold
+	$(SIGNOFF) sim signoff/mocza.toml int1_stair --corner tt -j 1 --out $(SHEET_OUT)/stair_tt
+	$(SIGNOFF) sim signoff/mocza.toml model_inl --corner tt --samples 20 -j 1 --out $(SHEET_OUT)/inl
+	$(SIGNOFF) sim signoff/mocza.toml model_noise --corner tt -j 1 --out $(SHEET_OUT)/noise
+	$(SIGNOFF) sim signoff/mocza.toml bias_startup --corner tt --at ramp=1u -j 1 --out $(SHEET_OUT)/bias
+	$(SIGNOFF) sim signoff/mocza.toml int2_loop --corner tt -j 1 --out $(SHEET_OUT)/int2
+	$(SIGNOFF) sim signoff/mocza.toml comp_decide --corner tt --samples 0 -j 1 --out $(SHEET_OUT)/comp
+	$(SIGNOFF) sim signoff/mocza.toml clkgen_gaps --corner tt -j 1 --out $(SHEET_OUT)/clkgen
+	$(PYTHON) doc/plots/collect.py stair $(SHEET_OUT)/stair_ss_cold ss_cold
+	$(PYTHON) doc/plots/collect.py stair $(SHEET_OUT)/stair_tt tt
+	$(PYTHON) doc/plots/collect.py inl $(SHEET_OUT)/inl
+	$(PYTHON) doc/plots/collect.py noise $(SHEET_OUT)/noise
+	$(PYTHON) doc/plots/collect.py power $(SHEET_OUT)/stair_tt $(SHEET_OUT)/bias $(SHEET_OUT)/int2 $(SHEET_OUT)/comp $(SHEET_OUT)/clkgen
+	$(PYTHON) doc/plots/collect.py model $(SHEET_OUT)/noise/spec/model_noise/tt_temp_27/model_params.json
+
+datasheet-plots: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	for plot in int1_gain conv_error inl noise power; do $(PYTHON) doc/plots/$$plot.py || exit 1; done
 
 # EVERYTHING CI RUNS
 check: setup all test signoff
