@@ -27,6 +27,23 @@ class CollectError(RuntimeError):
     pass
 
 
+def inl_curves(rows, full_scale=1.6):
+    """Each sample's distance from its own best straight line, in ppm of full scale, from rows of (sample, input,
+    output); returns the curves by sample and the worst sample with its INL."""
+    import numpy as np
+    curves = {}
+    for sample in sorted({int(row[0]) for row in rows}):
+        points = np.array([(float(row[1]), float(row[2])) for row in rows if int(row[0]) == sample])
+        if len(points) < 3 or np.ptp(points[:, 0]) == 0:
+            raise CollectError(f"sample {sample} has {len(points)} points: a line needs 3 distinct inputs")
+        gain, offset = np.polyfit(points[:, 0], points[:, 1], 1)
+        curves[sample] = (points[:, 0], (points[:, 1] - (gain * points[:, 0] + offset)) / full_scale * 1e6)
+    if not curves:
+        raise CollectError("no sample to fit")
+    worst = max(curves, key=lambda sample: float(np.max(np.abs(curves[sample][1]))))
+    return curves, worst, float(np.max(np.abs(curves[worst][1])))
+
+
 def figures(log):
     """'name = number' lines of a bench log; a log with none fails."""
     text = Path(log).read_text()

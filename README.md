@@ -21,6 +21,8 @@ matching.
                                    [mocza_ctrl (SystemVerilog): SAR, half-LSB step, fine feedback, chop]
 ```
 
+The datasheet, with its main curves and a row-by-row comparison with the published design, is `doc/datasheet.md`.
+
 ## Results
 
 The figures below come from one run of the CI command on a clean clone with an empty HOME (`.ci/run`, which runs
