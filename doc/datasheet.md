@@ -72,15 +72,18 @@ integration's noise gain and taken once for the auto-zero and once for the integ
 
 ![int1 gain against output level](int1_gain.png)
 
-The cascoded inverter keeps 68.6 dB or more within +-400 mV of differential output at ss_cold (1.08 V, 0 C), and
+The cascoded inverter keeps 68 dB or more within +-400 mV of differential output at ss_cold (1.08 V, 0 C), and
 reaches -1064 .. +1080 mV before it clips. In the fine conversion int1 swings only +-78 mV: each integration moves
 it by Cs/Ci = 1.95 times the input less the fed-back level, which zooming keeps within a coarse LSB or so. That is
 the margin that lets four stacked devices work from 1.08 V. The curve comes from int1_stair (run S1), a 13-step
 stair of int1 with its bias and a cap_cmim stand-in for the DAC, with int1 extracted: each point is the output
 change over the summing nodes' change between two integrations, at the mean of the two levels. The swing band comes
 from the model's fine bits (`doc/plots/collect.py model`, N = 2048, tt parameters from run M2). The stair takes
-0.2 V steps, so its mid-range gain (70.4 dB at ss_cold) is not the int1_gain row's figure, which steps from
--150 mV to +150 mV.
+0.2 V steps, so its mid-range gain is not the int1_gain row's figure, which steps from -150 mV to +150 mV. A step
+moves the summing nodes by only about 60 uV, so the mid-range points are good to about 0.5 dB: the same ss_cold deck
+run by hand with reltol 1e-5 and a 100 ns step limit (in place of 1e-4 and 500 ns) read 70.05 .. 70.52 dB where
+the run read 70.37 .. 70.61 dB, and every point beyond +-250 mV within 0.25 dB; the 68 dB within +-400 mV and the
+reach held.
 
 ### Conversion error
 
@@ -143,11 +146,11 @@ The published figures below are those of its Section V, Table I, and its Section
 | Capacitors | metal fringe capacitors; 10.2 pF sampling, 8.3 pF integrating in the first stage | 64 units of 100 fF cap_cmim and a 50 fF half unit per half (6.45 pF), Ci 3.2 pF | the kit's MIM has characterised matching, sigma(C)/C = 1 %/sqrt(area in um^2), 0.125 % for a unit; Cs is sized by kT/C for 3 uVrms rather than 0.65 uVrms |
 | Dynamic element matching | on (about 180 ppm INL measured without it) | none in this version | INL rests on the matching of the 100 fF MIM units: 46.6 ppm worst over 20 samples (model); the unchopped offset carries the DAC's mismatch too (`doc/offset_listing.md`) |
 | First integrator | cascoded inverter, floating current source, auto-zero on Cc = 3 Cs, 2 uA | the same topology, Cc 2 pF on each gate (0.31 Cs), 2.26 uA with the bias (int1_stair less the bias's other outputs) | four stacked devices fit at 1.08 V because int1 swings +-78 mV in the fine cycles (plot above); int1's sampled noise on the smaller Cc sets the noise row |
-| int1 DC gain | over 80 dB across PVT | 66.4 dB worst (int1_gain), 70.4 dB mid-range at ss_cold (int1_stair) | less headroom for each of the four stacked devices; 60 dB costs about 1 dB of SQNR (Section III-D) |
-| Second integrator | inverter, passive SC CMFB, 0.2 pF / 0.4 pF, 0.3 uA | the same, Cs2 = Ci2 = 0.4 pF (four 100 fF units each), 0.32 uA | int2's gain of 1 with Ci = 3.2 pF in int1 and the adder's weights of 2/3 and 1/3 set the loop (second review, case 2) |
+| int1 DC gain | over 80 dB across PVT | 66.4 dB worst (int1_gain), about 70 dB mid-range at ss_cold (int1_stair) | less headroom for each of the four stacked devices; 60 dB costs about 1 dB of SQNR (Section III-D) |
+| Second integrator | inverter, passive SC CMFB, 0.2 pF / 0.4 pF, 0.3 uA | the same, Cs2 = Ci2 = 0.4 pF (four 100 fF units each), 0.32 uA | Mocza's loop coefficients: int2's gain is 1, int1's is 2 (Ci = 3.2 pF), and the adder weighs int1 by 2/3 and int2 by 1/3 (second review, case 2) |
 | Comparator | two-stage preamplifier and dynamic latch | two-stage preamplifier, StrongARM latch with a self-timed reset, NOR latch holding Q | Q is held for the whole cycle, because the control takes it one gap after the strobe |
 | INL | 6 ppm (DEM) | 46.6 ppm worst (model, 20 samples) | no DEM |
-| Offset | 1 uV, chopped | unchopped -3.5 .. -0.73 mV (extracted); chopped not yet measured on transistors | the drawn int1's own offset (doc/failures.md); the chopped pair removes it in the model |
+| Offset | 1 uV, chopped | unchopped -3.5 .. -0.73 mV (extracted); chopped not yet measured on transistors | the drawn int1's own offset (`doc/failures.md`); the chopped pair is there to remove it, which no transistor run shows yet |
 | Noise | 0.65 uVrms | 3.85 uVrms (model, .noise estimate) | smaller Cs and Cc; the specification asks for 3 uVrms |
 | Power | 6.3 uW (3.5 uA at 1.8 V) | 4.99 uW at tt with the control's bound | the lower supply |
 | SNR, FoM | 119.8 dB, 182.7 dB | 103.3 dB and 167.3 dB, computed from the noise at 27 C (M2) and the power (CI) for a 0.8 V peak sine, Tconv = 40 ms | FoM = SNR + 10 log10(1 / (P 2 Tconv)), as in the paper; not a measured spectrum |
@@ -160,10 +163,9 @@ is the only common mode at which Mocza is measured. int1's common-mode loop (fou
 its output common mode within +-50 mV over 2048 cycles for an input common mode of 0.6 V +- 25 mV. In the CI run of
 2026-12-20 03:32 (the first cut, all schematics) int1's output common mode peaked 57.7 mV (tt, -70 %) and 79.5 mV
 (ff_hot, +60 %) away from VCM in the 128 fine cycles of the conversions that ran through, over the 50 mV it was
-sized for (`doc/review.md`, R3). `make icm-range` (one conversion at tt,
-+5 %, with the input common mode at 0.54 V and at 0.66 V) has not reported yet, and the 2048-cycle record of int1
-and the DAC at ss_cold and ff_hot (about 10 hours of one core) has not been run. Until then the input common mode is
-specified at 0.6 V only.
+sized for (`doc/review.md`, R3). `make icm-range`, one conversion at tt and +5 % with the input common mode at
+0.54 V and at 0.66 V, has not reported yet. The 2048-cycle record of int1 and the DAC at ss_cold and ff_hot (about
+10 hours of one core) has not been run. Until both are in, the input common mode is specified at 0.6 V only.
 
 ## Pins
 
