@@ -373,3 +373,14 @@ run by hand in a bench folder.
   80 uVrms. The cause is int1's sampled noise on Cc, not the kT/C of the DAC; the estimate's own choices (taking the
   integration phase equal to the auto-zero phase, and the 10 kHz lower limit, below which the auto-zero and the
   chopper act) are a first cut. Not fixed yet: the row stays pending with this figure.
+
+## Datasheet plots
+
+- **int1's gain stair is good to about 0.5 dB mid-range.** `int1_stair` steps int1's output by 0.2 V differential, so
+  near mid-range a step moves the summing nodes by about 60 uV. The ss_cold deck of `signoff sim signoff/mocza.toml
+  int1_stair --corner ss_cold` (2026-12-21, int1 extracted), run again by hand with reltol 1e-5 and a 100 ns step
+  limit in place of 1e-4 and 500 ns, read 70.05 .. 70.52 dB at the three mid-range points where the run read
+  70.37 .. 70.61 dB; every point beyond +-250 mV moved by 0.25 dB or less, and the reach did not move. The datasheet
+  quotes the curve as 68 dB or more within +-400 mV, which holds under both settings, and not its mid-range figure.
+  The same deck's settling of the middle step moved from 6.46 us to 7.01 us, as the model's stair did in sample 1
+  (above): the model's settle_error comes from a figure that follows the step limit.
