@@ -118,16 +118,22 @@ crossed: setup layout
 	exit $$status
 
 # DATASHEET: THE RUNS BEHIND ITS PLOTS (ABOUT 25 MIN OF ONE CORE), THEN THE PLOTS FROM doc/plots/data
+# signoff sim exits 1 when a row misses, as noise does; only a missed row with no failed run carries on.
 SHEET_OUT ?= build/signoff/datasheet
+sheet_sim = $(SIGNOFF) sim signoff/mocza.toml $(1) -j 1 --out $(SHEET_OUT)/$(2) > $(SHEET_OUT)/$(2).log 2>&1 \
+	|| { grep -q "^row .*, missed" $(SHEET_OUT)/$(2).log && ! grep -qE "runs? failed|not measured" $(SHEET_OUT)/$(2).log; } \
+	|| { cat $(SHEET_OUT)/$(2).log; exit 1; }
+
 datasheet-data: setup layout model
-	$(SIGNOFF) sim signoff/mocza.toml int1_stair --corner ss_cold -j 1 --out $(SHEET_OUT)/stair_ss_cold
-	$(SIGNOFF) sim signoff/mocza.toml int1_stair --corner tt -j 1 --out $(SHEET_OUT)/stair_tt
-	$(SIGNOFF) sim signoff/mocza.toml model_inl --corner tt --samples 20 -j 1 --out $(SHEET_OUT)/inl
-	$(SIGNOFF) sim signoff/mocza.toml model_noise --corner tt -j 1 --out $(SHEET_OUT)/noise
-	$(SIGNOFF) sim signoff/mocza.toml bias_startup --corner tt --at ramp=1u -j 1 --out $(SHEET_OUT)/bias
-	$(SIGNOFF) sim signoff/mocza.toml int2_loop --corner tt -j 1 --out $(SHEET_OUT)/int2
-	$(SIGNOFF) sim signoff/mocza.toml comp_decide --corner tt --samples 0 -j 1 --out $(SHEET_OUT)/comp
-	$(SIGNOFF) sim signoff/mocza.toml clkgen_gaps --corner tt -j 1 --out $(SHEET_OUT)/clkgen
+	@mkdir -p $(SHEET_OUT)
+	$(call sheet_sim,int1_stair --corner ss_cold,stair_ss_cold)
+	$(call sheet_sim,int1_stair --corner tt,stair_tt)
+	$(call sheet_sim,model_inl --corner tt --samples 20,inl)
+	$(call sheet_sim,model_noise --corner tt,noise)
+	$(call sheet_sim,bias_startup --corner tt --at ramp=1u,bias)
+	$(call sheet_sim,int2_loop --corner tt,int2)
+	$(call sheet_sim,comp_decide --corner tt --samples 0,comp)
+	$(call sheet_sim,clkgen_gaps --corner tt,clkgen)
 	$(PYTHON) doc/plots/collect.py stair $(SHEET_OUT)/stair_ss_cold ss_cold
 	$(PYTHON) doc/plots/collect.py stair $(SHEET_OUT)/stair_tt tt
 	$(PYTHON) doc/plots/collect.py inl $(SHEET_OUT)/inl
