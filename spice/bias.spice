@@ -1,8 +1,5 @@
-* bias: weak-inversion beta multiplier on rppd with start-up, three 100 nA PMOS outputs and a buffered VCM.
-* 1.08 .. 1.32 V, 0 .. 70 C; 0.51 uA in its own branches at tt; IB_* 100 nA (tt), 78 nA (ss_cold), 141 nA (ff_hot);
-* VCM 0.605 V (tt), 0.536 V (ss_cold), 0.690 V (ff_hot); a 30 fC kick recovers to 10 % within 1.7 us.
-* The core current is n*UT*ln(8)/Rs, so the gm of the weak-inversion devices it feeds follows 1/Rs alone.
 .subckt bias VDD VSS IB_INT1 IB_INT2 IB_COMP VCM
+* The core current is n*UT*ln(8)/Rs, so the gm of the weak-inversion devices it feeds follows 1/Rs alone.
 
 * BETA MULTIPLIER
 XMn_unit vn vn VSS VSS sg13_lv_nmos w=2u l=5u ng=2              ; nmos L=5u gm/ID=25 tt: 56 nA/um, gm/gds 41 -> W=2u for 100 nA, weak inversion

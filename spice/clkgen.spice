@@ -1,8 +1,3 @@
-* clkgen: two-phase non-overlapping clock generator with early phases and the comparator strobe
-* 1.08 .. 1.32 V, kit cells only; 51.2 kHz CLK in, seven outputs each driving about 100 fF
-* Non-overlap gap 24 ns at tt, 15 ns ff_hot, 35 ns ss_cold, set by one rhigh-cap_cmim edge per gap
-* Early phases fall 2 .. 5 ns before their late phases; STROBE leads PH2E by as much
-* 0.14 uW at tt with 100 fF on every output
 .subckt clkgen VDD VSS CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE
 
 * CLOCK INPUT

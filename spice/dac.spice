@@ -1,13 +1,5 @@
-* dac: 64 units of 100 fF and one of 50 fF per half, input chopper, reference rails, feed-forward adder
-* 1.08 .. 1.32 V; leakage only at rest; 860 transistors (4 a unit, 2 kit inverters a select bit)
-* Input gates settle to 0.04 ppm of full scale at mid-rail at ss_cold (about 50 ns time constant in 9.7 us)
-* Top-plate parasitic estimated at 60 fF per summing node (routing of 65 top plates to int1, 0.9 % of 6.45 pF)
-* The adder gives ADDx = VCM + 2/3 (INT1x - VCM) + 1/3 (INT2x - VCM) in PH2, 0.935 of it with a 10 fF comparator
-* Each half's units hang on two shared rails, at VREFP and VREFN in PH2E and tied to the half's input in PH1
-
-* ONE UNIT
-* samples IN in PH1; an inverter from the rails puts it at RAIL_HIGH when DRIVE is low, else at RAIL_LOW
 .subckt dac_unit TOP IN RAIL_HIGH RAIL_LOW DRIVE PH1 PH1B VDD VSS
+* Each half's units hang on two shared rails, at VREFP and VREFN in PH2E and tied to the half's input in PH1
 XCunit TOP bottom cap_cmim w=8.11u l=8.11u
 XCw_bottom bottom VSS cparasitic c=3f                   ; bottom plate to substrate and its switch wiring
 XSw_in_n bottom PH1 IN VSS sg13_lv_nmos w=0.3u l=0.13u  ; nmos L=0.13 ss_cold VTH=0.49 V (gm/ID=10 point): only 50 mV over it at mid-rail, so a pmos twin

@@ -1,10 +1,6 @@
-* int1: first integrator, two cascoded inverters dynamically biased by a floating current source and
-* auto-zeroed on their own Cc, Ci = 3.2 pF per half, passive switched-capacitor common-mode loop.
-* 1.08 .. 1.32 V, 0 .. 70 C; 1.83 uA at tt including IBIAS; DC gain 67 .. 71 dB over +-150 mV at the output;
-* 0.1 % settling in 5.2 us (tt) and 6.8 us (ss_cold); phase margin 63 deg (common mode), 83 deg (differential).
+.subckt int1 VDD VSS SUMP SUMN OUTP OUTN IBIAS VCM PH1 PH1E PH2 PH2E RST
 * In PH1 Mp22/Mn22 pass the floating-source current and each gate is diode-connected through its cascode, so
 * Mp1 and Mn1 store gate voltages for the same current; in PH2 Mp21/Mn21 take over at that current.
-.subckt int1 VDD VSS SUMP SUMN OUTP OUTN IBIAS VCM PH1 PH1E PH2 PH2E RST
 
 * PHASE BUFFERS
 * PH2E is not used: the cascode swap and the common-mode capacitors follow PH1 and PH2.

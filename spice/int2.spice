@@ -1,9 +1,5 @@
-* int2: second integrator, two source-degenerated inverters with a passive switched-capacitor common-mode loop
-* 1.08 .. 1.32 V; 0.32 uA at tt with the 0.1 uA bias sink (0.20 uA ss_cold, 0.51 uA ff_hot); loop margin 92 deg
-* Gain 0.99 (Cs2 = Ci2 = 0.4 pF): samples INP, INN in PH2, integrates in PH1, holds OUTP, OUTN steady in PH2
-* Output common mode is held at the inverters' trip level (0.49 .. 0.71 V over corners), the reset level
-* Sampling bottom plates are shorted together while integrating, so the input common mode moves no charge
 .subckt int2 VDD VSS INP INN OUTP OUTN IBIAS VCM PH1 PH1E PH2 PH2E RST
+* Sampling bottom plates are shorted together while integrating, so the input common mode moves no charge
 
 * PHASE BUFFERS
 Xbuf_ph1_b ph1_b PH1 VDD VSS sg13g2_inv_1
