@@ -16,7 +16,7 @@ matching.
                     (VREFP / VREFN rails)                                  |                      |
                                                                   [adder 2/3 INT1 + 1/3 INT2]----+
                                                                            | ADDP ADDN
-             CLK --[clkgen: PH1 PH1E PH2 PH2E STROBE]          [comp: preamp, StrongARM, SR]--- Q
+             CLK --[clkgen: PH1 PH1E PH2 PH2E STROBE]          [comp: preamp, self-timed StrongARM, SR]--- Q
              [bias: beta multiplier, IBIAS, VCM]                           |
                                    [mocza_ctrl (SystemVerilog): SAR, half-LSB step, fine feedback, chop]
 ```
@@ -26,47 +26,47 @@ The datasheet, with its main curves and a row-by-row comparison with the publish
 ## Results
 
 The figures below come from one run of the CI command on a clean clone with an empty HOME (`.ci/run`, which runs
-`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-20 21:00, called the CI run below.
-int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench, the
-other five blocks from their schematics with estimated wire loads (kit `cparasitic`). The model's rows (inl,
-inl_stretch, noise) are not from that run: they come from `signoff sim signoff/mocza.toml model_inl --corner tt
---samples 20` and `signoff sim signoff/mocza.toml model_noise --corner tt` on 2026-12-21, with the model's parameters
-simulated in each run from the same blocks (int1 extracted). In the CI run `signoff run signoff/int1.toml` ended SIGNOFF PASS and `signoff/mocza.toml`
-ended SIGNOFF FAIL: its two new own rows (conv_decisions, conv_q_hold) were not yet in `signoff/pending`, and the
-circuit fault was no longer caught (below). Both were mended, and a second run of the same command on a clean clone
-was started at 22:06 on the same circuits. It repeated the first run's stops and figures, passed
-(exit 0) in 62 min and 347 core-minutes, and ended SIGNOFF PASS for int1.toml and SIGNOFF OPEN for mocza.toml.
+`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-21 02:32 on commit 14add27, called
+the CI run below. int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in
+every bench, the other five blocks from their schematics with estimated wire loads (kit `cparasitic`); rows marked
+"model" come from the real-number model with parameters that the same bench simulated. The run ended SIGNOFF PASS for
+`int1.toml` and SIGNOFF OPEN for `mocza.toml` (everything that failed is in `signoff/pending`), exit 0, in 68 min and
+445 core-minutes. (`signoff` labels the rows of mocza.toml "on the schematic" even where int1 is its extraction;
+the run folders' netlists hold the extracted int1.)
 
 | Row (limit) | Figure | Corners | Status |
 |---|---|---|---|
-| int1 layout (DRC, LVS, int1_gain >= 60 dB), int1.toml | no DRC error, LVS match, 67.96 .. 69.18 dB | tt, ss_cold, ff_hot | met |
-| int1_gain (>= 60 dB), extracted | 66.37 dB worst (ss_cold at 70 C), 66.37 .. 70.61 dB over 9 runs | all | met |
-| int1_gain_mismatch (>= 55 dB, 20 samples), extracted | 65.79 dB worst | ss_cold | met |
-| int1_gain_stretch (>= 72 dB) | 66.37 dB worst | all | stretch, missed |
-| int1_settle (<= 8 us), extracted | 7.80 us worst (ss_cold), 5.37 .. 7.80 us | all | met |
-| int1_stability (>= 60 deg) | 63.5 deg worst | all | met |
+| int1 layout (DRC, LVS, int1_gain >= 60 dB), int1.toml | no DRC error, LVS match (109 devices), 68.82 .. 69.59 dB | tt, ss_cold, ff_hot | met |
+| int1_gain (>= 60 dB), extracted | 66.71 dB worst (ss_cold at 70 C), 66.71 .. 71.27 dB over 9 runs | all | met |
+| int1_gain_mismatch (>= 55 dB, 20 samples), extracted | 66.81 dB worst | ss_cold | met |
+| int1_gain_stretch (>= 72 dB) | 66.71 dB worst | all | stretch, missed |
+| int1_settle (<= 8 us), extracted | 7.77 us worst (ss_cold), 4.89 .. 7.77 us | all | met |
+| int1_stability (>= 60 deg) | 63.8 deg worst | all | met |
 | int2_stability (>= 60 deg) | 92.0 deg worst | all | met |
 | int2_cmfb (<= 25 mV) | 4.95 mV worst (ff_hot) | all | met |
 | bias_startup (<= 50 us) | 0.98 us worst (ss_cold, 1 us ramp) | all | met |
 | switch_settle (<= 10 ppm) | 0.042 ppm | ss_cold | met |
-| offset (+-250 uV, 20 samples) | -1206 .. -728 uV at ss_cold, -3500 .. -2754 uV at ff_hot (the extraction's own offset, doc/failures.md) | ss_cold, ff_hot | not met (pending) |
-| conv_error_typical (<= 150 ppm) | 1280 ppm at -70 %, 1265 ppm at +5 % (k = 9 and 33); +60 % stopped | tt | not met (pending) |
-| conv_error (<= 400 ppm) | 3 of 9 ran through: 1280, 1265 ppm (tt), 2194 ppm (ff_hot, +60 %); 6 stopped | all | not met (pending) |
-| power (<= 12 uW) | 4.93 uW at -70 %, 4.99 uW at +5 % (0.80 uW of it the logic's bound) | tt | met where it ran (pending: +60 % stopped) |
-| conv_decisions, own (0 strobes over 2 mV decided wrong) | 2 (tt -70 %), 2 (tt +5 %), 1 (ff_hot +60 %) | all | not met (pending) |
-| conv_q_hold, own (Q held between strobes) | 7, 5 and 2 of 138 strobes | all | not met (pending) |
-| comp_offset, own (3 sigma within +-5 mV) | -4.43 .. 4.35 mV | tt | met |
-| clkgen_gap, clkgen_gap_21, own (10 .. 50 ns) | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | met |
-| inl (<= 400 ppm, 20 samples), model | 46.6 ppm worst, 7.7 .. 46.6 ppm | tt | met |
+| offset (+-250 uV, 20 samples), extracted int1 | 39 of 40 within: -177.2 .. 166.7 uV at ss_cold (19), -201.0 .. 191.4 uV at ff_hot (20); ss_cold sample 6 stopped ("timestep too small" on VREFP at 11.81 us) | ss_cold, ff_hot | not met (pending) |
+| noise (<= 3 uVrms), model | 3.89 uVrms at 27 C, 4.17 uVrms at 70 C | tt | not met (pending) |
+| inl (<= 400 ppm, 20 samples), model | 46.6 ppm worst (7.9 .. 46.6 ppm) | tt | met |
 | inl_stretch (<= 100 ppm), model | 46.6 ppm worst | tt | stretch, met |
-| noise (<= 3 uVrms), model with noise from .noise | 3.852 uVrms (27 C), 4.130 uVrms (70 C) | tt | not met (pending) |
-| model_agreement, logic_* | not built yet | | pending |
+| conv_error_typical (<= 150 ppm) | all three tt conversions stopped ("timestep too small" at 0.918, 1.465 and 2.461 ms) | tt | not met (pending) |
+| conv_error (<= 400 ppm) | 1 of 9 ran through: ff_hot -70 %, 39.7 ppm (k = 9, half 1); 8 stopped at 0.15 to 2.68 ms | all | not met (pending) |
+| power (<= 12 uW) | no tt conversion ran through; ff_hot -70 %: 8.25 uW (7.43 uW analog, 0.83 uW the logic's bound) | tt | not measured (pending) |
+| model_agreement (<= 100 ppm), model against transistors | ff_hot -70 %: 38.2 ppm; 8 conversions stopped | all | not met (pending) |
+| logic_bench (0 failures) | 0 | RTL | met |
+| logic_routed, logic_setup, logic_hold (0 violations, slack >= 0, slow and fast, 5 % derate) | 0; setup 2.386 ns; hold 0.096 ns | flow | met |
+| conv_decisions, own (0 strobes over 2 mV decided wrong) | 0 in the completed conversion; 0 in all 752 strobes up to the stops | all | not met (pending: 8 stopped) |
+| conv_q_hold, own (Q held between strobes) | 0 in the completed conversion; 3 in the stopped ff_hot ones (Q off the rail as STROBE fell) | all | not met (pending) |
+| comp_offset, own (3 sigma within +-5 mV) | -4.29 .. 4.02 mV | tt | met |
+| clkgen_gap, clkgen_gap_21, own (10 .. 50 ns) | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | met |
 
-Transistors, counted in the netlists: 1,157 in the converter (dac 860, int1 96, clkgen 68, int2 63, comp 42, bias 28),
-against the plan's 2,500. In the CI run, int1's tap strips drawn without their Via1 (the layout fault) failed int1's
-LVS, but the circuit fault, int1's cascode biases left unswapped in its schematic, no longer failed int1_gain, which now
-simulates the extraction. That fault is now aimed at int1's LVS, which it fails (`signoff run signoff/int1.toml`,
-2026-12-20 22:05, SIGNOFF PASS with both faults caught).
+Four planted faults are caught: int1's cascode biases left unswapped and int1's tap strips drawn without Via1 (both by
+int1's LVS), the half unit drawn at a whole unit's size (inl, 2,229 .. 2,270 ppm in two samples), and int2 let out of
+reset one cycle early in the control (logic_bench, 22 failures).
+
+Transistors, counted in the netlists: 1,183 in the converter (dac 860, int1 96, clkgen 68, comp 68, int2 63, bias 28),
+against the plan's 2,500. The datasheet (`doc/datasheet.md`) has the main curves; its figures name their runs.
 
 ## Set-up and use
 
@@ -83,49 +83,52 @@ runs one conversion at the CI deck's step control and at a tighter one (charge t
 remainder; `make layout` draws int1; `make model` builds the real-number model, and `python3 model/run_model.py --vin-frac 0.05`
 converts a chopped pair on it with ideal parameters (`--params` takes the JSON that `model/params.py` writes in a bench
 folder); `make logic-bench` runs the control's testbench and reset test in Icarus, and
-`make logic-flow` takes the control through the kit's OpenROAD flow in `build/flow`. `.ci/run` installs the Debian
+`make logic-flow` takes the control through the kit's OpenROAD flow in `build/flow`. `make crossed` runs each block's shortest bench at the
+crossed corners (doc/crossed_corners.md); `make icm-range` converts at tt with 0.54 V and 0.66 V of input common mode;
+`make datasheet-data` reruns the runs behind the datasheet's plots and `make datasheet-plots` draws them. `.ci/run` installs the Debian
 packages the tests use and runs `make check`. The project needs these tools on the path: ngspice 45 (with d_cosim and
 the Icarus shim), Icarus Verilog, Yosys with read_slang, Verilator (lint), KLayout's Python module, Magic and Netgen
 (through `signoff`), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with NumPy and gdstk, GNU make, and
 `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that all that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT` (`/opt/pdk`).
 
-Run times on this machine (8 cores), in the CI run: the whole CI took 64 min, with 359 core-minutes of user and
-system time, against 200. A conversion takes about 171,000 Newton iterations at about 12 ms each (ff_hot, +60 %: 44 min
-of wall time, 37 min of one core, with ten runs sharing the eight cores), against R7's 10 minutes. An offset run took
-89 to 130 s (median 104 s) in the same run, against 1 min. These misses are in `signoff/pending` (conv_runtime, offset_runtime, ci_runtime).
+Run times on this machine (8 cores), in the CI run: the whole CI took 68 min of wall time and 445 core-minutes of
+user and system time, against 200. The conversion that ran through (ff_hot, -70 %) took 204,709 Newton iterations
+(31,577 accepted and 7,914 rejected points), 56 min of wall time and 47 min of one core with ten runs sharing the
+eight cores, against R7's 10 minutes; a conversion also spends about 40 s simulating the model's parameters. An
+offset run took about 100 s, against 1 min. The model benches (model_inl, 20 samples, and model_noise) took about
+15 core-minutes, and the inl fault reruns model_inl. These misses are in `signoff/pending` (conv_runtime,
+offset_runtime, ci_runtime, model_runtime).
 
 ## Known problems
 
-- **Conversions that stop.** Six of the nine conversions of the CI run stopped with ngspice's "timestep too small",
-  after 7 to 94 cycles, at or shortly after a clock edge. The causes found, the deck's fix
-  and what was tried are in `doc/failures.md`; the rows stay pending.
-- **int1's extraction had an offset.** The drawing of the CI run gave the converter about -1.0 mV of offset at ss_cold
-  and -3.2 mV at ff_hot in every sample: its extracted netlist coupled the two halves' floating gates unequally
-  (doc/failures.md). The halves are now drawn alike (layout of 679ac6b): without mismatch the extraction reads -9.4 uV
-  (ss_cold) and 4.6 uV (ff_hot), and every measured sample of the offset row is within 250 uV, but ss_cold sample 12
-  stopped on vrefp (`make offset-listing`, 2026-12-21, doc/offset_listing.md). The conversion errors above, from
-  the CI run, still carry the old offset.
-- **Decisions and Q between strobes.** In the conversions that ran through, 1 or 2 strobes with 4 to 28 mV at the adder
-  were taken with the wrong sign, and Q changed at the comparator's reset or as PH2 rose after 2 to 7 of the 138
-  strobes. The comparator decides right within a few ns, and the StrongARM then flips, still strobed, in the solver's
-  step across the PH1 edge about 25 ns later (doc/failures.md); the fix is not made yet.
+- **Conversions that stop.** Eight of the nine conversions of the CI run stopped with ngspice's "timestep too small",
+  at 0.15 to 2.68 ms, each within a few tens of ns of a clock edge. Stiff source nodes (the bench's input and
+  clock, a comparator bench's strobe) and a metastable start were found and fixed, and the stops moved but did not
+  end; their cause is not found (doc/failures.md). Every conversion row stays pending.
+- **Offset sample stop.** ss_cold sample 6 of the offset row stopped on VREFP as the DAC's rails switched, with the
+  references decoupled by 1 nF; the other 39 samples are within +-250 uV.
+- **Q glitched as STROBE fell** in three strobes of the ff_hot conversions of the CI run: the latch clock's gate saw
+  done_b rise (cleared by STROBE) while STROBE itself was still falling. done is now cleared by STROBE delayed by one
+  kit buffer (after the CI run; see doc/failures.md for the run that shows it).
+- **Noise** is 3.9 uVrms at 27 C and 4.2 uVrms at 70 C on the model against 3 uVrms: int1's auto-zero noise sampled
+  on Cc sets it (doc/failures.md, real-number model).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file (int1, bias, int2, comp, dac, clkgen) and `mocza.spice`, the top level that decks include |
-| `benches/` | ngspice decks of the rows, `conv.py`, the conversion bench, and `logic_bench.py` and `logic_flow.py`, the control's |
+| `benches/` | ngspice decks of the rows; `conv.py`, the conversion bench (with the model of the same conversion); `model_inl.py`, `model_noise.py` and `int1_stair.py`, the model's and the datasheet's benches; `logic_bench.py` and `logic_flow.py`, the control's |
 | `rtl/` | `mocza_ctrl.sv`, the conversion control, and its d_cosim wrapper |
 | `model/` | `mocza_analog.sv` (the real-number model of the analog path) and `mocza_model_top.sv` (the model around the same control, chopped pairs at listed inputs), `params.py` (the model's parameters from block decks at the bench's corner and sample), `run_model.py` (runs and decimates the model, `make model` builds it), `decimate.py` (sinc^2 and chopped average), `logic_power.py` (the control's power bound) |
 | `tb/` | the control's self-checking testbench around the analog path, and its reset test |
 | `flow/` | the control's OpenROAD flow: `run.sh`, its `config.mk`, SDC and timing and power scripts |
 | `gmid/` | sg13_lv sweeps into gm/ID tables, and the table points that the devices cite |
-| `signoff/` | the configuration, the locked limits and `pending` |
+| `signoff/` | the configurations (`mocza.toml`, `int1.toml`), the locked limits, `pending`, and `crossed/`, the crossed corners for `make crossed` |
 | `tests/` | tests of the project's own measurements, their cases, and the planted faults |
 | `layout/` | `int1.py`, the gdstk script that draws int1 with the kit's PCells (`make layout`) |
-| `doc/` | design review, review table, design failures, the offset listing and the layout picture |
+| `doc/` | the datasheet and its plots (`plots/` draws them), design review, review table, design failures, the offset listing, the crossed corners' record and the layout picture |
 
 ## Departures from the plan
 

@@ -17,54 +17,54 @@ changes its line there and the figures that cite it.
 
 | Row | Limit | Figure | Corners | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| int1 layout: DRC, LVS, int1_gain (int1.toml) | 0 errors, match, >= 60 dB | 0 errors, match, 67.96 .. 69.18 dB | tt, ss_cold, ff_hot | extracted | CI | met |
-| int1_gain | >= 60 dB, 0/27/70 C | 66.37 dB worst (ss_cold, 70 C); 66.37 .. 70.61 dB | all | extracted | CI | met |
-| int1_gain_mismatch | >= 55 dB, 20 samples | 65.79 dB worst | ss_cold | extracted | CI | met |
-| int1_settle | <= 8 us | 7.80 us worst (ss_cold); 5.37 .. 7.80 us | all | extracted | CI | met |
-| conv_error_typical | <= 150 ppm | 1280 ppm (-70 %), 1265 ppm (+5 %); +60 % stopped | tt | extracted | CI | not met |
-| conv_error | <= 400 ppm | 1280, 1265 ppm (tt), 2194 ppm (ff_hot, +60 %); 6 of 9 stopped | all | extracted | CI | not met |
-| offset (unchopped, untrimmed) | +-250 uV, 20 samples | -1206 .. -728 uV (ss_cold), -3500 .. -2754 uV (ff_hot) | ss_cold, ff_hot | extracted | CI | not met |
-| noise | <= 3 uVrms, 27 and 70 C | 3.852 uVrms (27 C), 4.130 uVrms (70 C) | tt | model, .noise estimate | M2 | not met |
-| inl | <= 400 ppm, 20 samples | 46.6 ppm worst; 7.7 .. 46.6 ppm | tt | model | M1 | met |
-| power | <= 12 uW | 4.93 uW (-70 %), 4.99 uW (+5 %), with the control's 0.80 uW bound; +60 % stopped | tt | extracted | CI | met where it ran |
+| int1 layout: DRC, LVS, int1_gain (int1.toml) | 0 errors, match, >= 60 dB | 0 errors, match (109 devices), 68.82 .. 69.59 dB | tt, ss_cold, ff_hot | extracted | CI | met |
+| int1_gain | >= 60 dB, 0/27/70 C | 66.71 dB worst (ss_cold, 70 C); 66.71 .. 71.27 dB | all | extracted | CI | met |
+| int1_gain_mismatch | >= 55 dB, 20 samples | 66.81 dB worst | ss_cold | extracted | CI | met |
+| int1_settle | <= 8 us | 7.77 us worst (ss_cold); 4.89 .. 7.77 us | all | extracted | CI | met |
+| conv_error_typical | <= 150 ppm | all three tt conversions stopped ("timestep too small"); CI0 read 1280 ppm (-70 %) and 1265 ppm (+5 %) on the earlier drawing of int1 | tt | extracted | CI, CI0 | not met |
+| conv_error | <= 400 ppm | 1 of 9 ran through: 39.7 ppm (ff_hot, -70 %); 8 stopped | all | extracted | CI | not met |
+| offset (unchopped, untrimmed) | +-250 uV, 20 samples | 39 of 40 within: -177.2 .. 166.7 uV (ss_cold, 19), -201.0 .. 191.4 uV (ff_hot, 20); ss_cold sample 6 stopped | ss_cold, ff_hot | extracted | CI | not met |
+| noise | <= 3 uVrms, 27 and 70 C | 3.893 uVrms (27 C), 4.172 uVrms (70 C) | tt | model, .noise estimate | CI | not met |
+| inl | <= 400 ppm, 20 samples | 46.6 ppm worst; 7.9 .. 46.6 ppm | tt | model | CI | met |
+| power | <= 12 uW | no tt conversion ran through in CI; CI0: 4.93 uW (-70 %), 4.99 uW (+5 %) with the control's 0.80 uW bound; CI at ff_hot -70 %: 8.25 uW | tt | extracted | CI, CI0 | not met |
 | switch_settle | <= 10 ppm | 0.042 ppm | ss_cold | schematic | CI | met |
-| int1_stability | >= 60 deg | 63.5 deg worst | all | extracted | CI | met |
+| int1_stability | >= 60 deg | 63.8 deg worst | all | extracted | CI | met |
 | int2_stability | >= 60 deg | 92.0 deg worst | all | schematic | CI | met |
 | int2_cmfb | <= 25 mV | 4.95 mV worst (ff_hot) | all | schematic | CI | met |
 | bias_startup | <= 50 us, 1 us and 1 ms ramps | 0.98 us worst (ss_cold, 1 us ramp) | all | schematic | CI | met |
-| model_agreement | <= 100 ppm | no figure yet: conv prints model_diff_ppm from this version on | all | model and extracted | - | pending |
-| logic_bench | 0 failures | 0 | no corner | RTL around the model | L1 | met |
-| logic_routed, logic_setup, logic_hold | 0 violations, slack >= 0 ns | not in this sheet yet | slow and fast Liberty | OpenROAD flow | - | to be filled from CI |
-| int1_gain_stretch | >= 72 dB | 66.37 dB worst | all | extracted | CI | stretch, missed |
-| inl_stretch | <= 100 ppm | 46.6 ppm worst | tt | model | M1 | stretch, met |
+| model_agreement | <= 100 ppm | 38.2 ppm (ff_hot, -70 %), the one conversion that ran through | all | model and extracted | CI | not met |
+| logic_bench | 0 failures | 0 | no corner | RTL around the model | CI | met |
+| logic_routed, logic_setup, logic_hold | 0 violations, slack >= 0 ns | 0 violations; setup 2.386 ns, hold 0.096 ns | slow and fast Liberty | OpenROAD flow | CI | met |
+| int1_gain_stretch | >= 72 dB | 66.71 dB worst | all | extracted | CI | stretch, missed |
+| inl_stretch | <= 100 ppm | 46.6 ppm worst | tt | model | CI | stretch, met |
 
 The project's own rows, from the same runs:
 
 | Row | Limit | Figure | Corners | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| conv_decisions | 0 strobes over 2 mV decided wrong | 2 (tt -70 %), 2 (tt +5 %), 1 (ff_hot +60 %) | all | extracted | CI | not met |
-| conv_q_hold | Q held between strobes | 7, 5 and 2 of 138 strobes not held | all | extracted | CI | not met |
-| comp_offset | 3 sigma within +-5 mV | -4.43 .. 4.35 mV | tt | schematic | CI | met |
+| conv_decisions | 0 strobes over 2 mV decided wrong | 0 in all 752 strobes of the nine conversions up to their stops; 8 stopped | all | extracted | CI | not met |
+| conv_q_hold | Q held between strobes | 0 in the completed conversion; 1 and 2 strobes in the stopped ff_hot +5 % and +60 % (Q off the rail as STROBE fell) | all | extracted | CI | not met |
+| comp_offset | 3 sigma within +-5 mV | -4.29 .. 4.02 mV | tt | schematic | CI | met |
 | clkgen_gap, clkgen_gap_21 | 10 .. 50 ns | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | schematic | CI | met |
 
 Runs:
 
 | Run | Command | Corner | Date |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone with an empty HOME (`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`) | all | 2026-12-20, started 21:00 |
+| CI | `.ci/run` on a clean clone with an empty HOME (`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), commit 14add27 | all | 2026-12-21, started 02:32 |
+| CI0 | the same command on the design before the self-timed comparator and before int1's halves were drawn alike | all | 2026-12-20, started 21:00 |
 | M1 | `signoff sim signoff/mocza.toml model_inl --corner tt --samples 20 -j 1` | tt | 2026-12-21 |
 | M2 | `signoff sim signoff/mocza.toml model_noise --corner tt -j 1` | tt, 27 and 70 C | 2026-12-21 |
 | L1 | `signoff sim signoff/mocza.toml logic_bench -j 1` | none | 2026-12-21 |
 | S1 | `signoff sim signoff/mocza.toml int1_stair --corner ss_cold` and `--corner tt` | ss_cold, tt | 2026-12-21 |
 | B1 | `signoff sim signoff/mocza.toml BENCH --corner tt` for clkgen_gaps, comp_decide (`--samples 0`), int2_loop, bias_startup (`--at ramp=1u`) | tt | 2026-12-21 |
 
-The conversion rows miss for three reasons, each open in `signoff/pending` and `doc/failures.md`. Six of the nine CI
-conversions stopped with ngspice's "timestep too small". The drawn int1 has an offset of its own, about -1.0 mV at
-ss_cold and -3.2 mV at ff_hot, which the schematic does not have and which the unchopped conversions carry (most of
-their 1265 to 2194 ppm). One or two strobes a conversion were decided wrong in the CI run, which came before the
-self-timed comparator now in `spice/comp.spice`. Noise misses on int1: its auto-zero level on Cc, times the
-integration's noise gain and taken once for the auto-zero and once for the integration, is 140 uVrms of the
-158 uVrms per integration at 27 C, where the plan gave int1 80 uVrms.
+The conversion rows miss because eight of the nine CI conversions stopped with ngspice's "timestep too small"
+within tens of ns of a clock edge; their cause is not found (`signoff/pending`, `doc/failures.md`). The drawn int1's
+own offset of CI0 (about -1.0 mV at ss_cold and -3.2 mV at ff_hot) is gone with its halves drawn alike, and no strobe
+of CI was decided wrong. Noise misses on int1: its auto-zero level on Cc, times the integration's noise gain and taken
+once for the auto-zero and once for the integration, is 140 uVrms of the 158 uVrms per integration at 27 C, where
+the plan gave int1 80 uVrms.
 
 ## Main curves
 
@@ -91,9 +91,10 @@ reach held.
 
 The model with run M2's tt parameters and its noise off, as in a transistor transient, converts 79 inputs: at
 N = 128 unchopped (as conv runs the transistors) the error is quantisation, 4.6 ppm at most, and at N = 2048 with
-the chopped pair it is 0.012 ppm at most. The transistor points are those of the CI run
-(`doc/plots/data/conv_ci.txt`, which the next CI run refreshes). The gap between the two is the extracted int1's
-offset and the wrong decisions, which the model does not yet carry.
+the chopped pair it is 0.012 ppm at most. The transistor points are those of run CI0
+(`doc/plots/data/conv_ci.txt`): the two tt conversions that ran through there, on the earlier drawing of int1, whose
+own offset of about -1 mV sets the gap to the model. In run CI only ff_hot -70 % ran through: 39.7 ppm, and the model
+of the same conversion 38.2 ppm from it.
 
 ### INL over mismatch samples
 
@@ -119,7 +120,7 @@ are silent in transient, so every noise figure here is an estimate from `.noise`
 
 Each block's figure comes from its own bench at tt (runs S1 and B1): int1 with the bias from int1_stair's supply
 current less the bias's IB_INT2 and IB_COMP outputs (bias_startup, 99.9 nA each), int2 from int2_loop, the
-comparator from comp_decide, clkgen from clkgen_gaps. The total is conv's power_uw at +5 % in the CI run, which
+comparator from comp_decide, clkgen from clkgen_gaps. The total is conv's power_uw at +5 % in run CI0, which
 adds the control's bound from a Yosys synthesis against the typical Liberty; what the block benches leave of the
 total (DAC switches and their drivers, reference charge, and the difference between the benches' loads and the
 converter's) is 0.18 uW.
@@ -129,7 +130,7 @@ converter's) is 0.18 uW.
 ![int1 layout](int1_layout.png)
 
 `make layout` (gdstk with the kit's PCells, `layout/int1.py`): 294.0 um x 534.7 um, 0.157 mm^2, with 68 transistors,
-13 capacitors and 12 kit cells. DRC clean and LVS matched in the CI run. The picture was committed with the last
+13 capacitors and 12 kit cells. DRC clean and LVS matched in run CI. The picture was committed with the last
 change of `layout/int1.py` (7e1c8f8).
 
 ## Against the published design
@@ -153,7 +154,7 @@ The published figures below are those of its Section V, Table I, and its Section
 | Offset | 1 uV, chopped | unchopped -3.5 .. -0.73 mV (extracted); chopped not yet measured on transistors | the drawn int1's own offset (`doc/failures.md`); the chopped pair is there to remove it, which no transistor run shows yet |
 | Noise | 0.65 uVrms | 3.85 uVrms (model, .noise estimate) | smaller Cs and Cc; the specification asks for 3 uVrms |
 | Power | 6.3 uW (3.5 uA at 1.8 V) | 4.99 uW at tt with the control's bound | the lower supply |
-| SNR, FoM | 119.8 dB, 182.7 dB | 103.3 dB and 167.3 dB, computed from the noise at 27 C (M2) and the power (CI) for a 0.8 V peak sine, Tconv = 40 ms | FoM = SNR + 10 log10(1 / (P 2 Tconv)), as in the paper; not a measured spectrum |
+| SNR, FoM | 119.8 dB, 182.7 dB | 103.3 dB and 167.3 dB, computed from the noise at 27 C (M2) and the power (CI0) for a 0.8 V peak sine, Tconv = 40 ms | FoM = SNR + 10 log10(1 / (P 2 Tconv)), as in the paper; not a measured spectrum |
 | Area | 0.375 mm^2 | int1 with its capacitors 0.157 mm^2; the rest not drawn | |
 
 ## Input common-mode range
@@ -227,5 +228,5 @@ round((Vest / 1.6 V + 0.5) 2^20), with Vest the sinc^2 estimate of `model/decima
 
 `make datasheet-data` reruns the runs behind the plots (S1, M1, M2, B1 and the model's sweep, about 25 minutes of
 one core) and writes `doc/plots/data/`; `make datasheet-plots` draws the PNGs from those files. Each data file and
-each plot's footnote names its run. `doc/plots/data/conv_ci.txt` holds the CI run's transistor conversions, typed
+each plot's footnote names its run. `doc/plots/data/conv_ci.txt` holds run CI0's transistor conversions, typed
 from its report.

@@ -4,9 +4,9 @@ The findings of the plan's design review (R1 to R10), of its second review (S1 t
 cut's conversion deck (W1 to W7), with what closes each.
 The cases themselves, their severity and their fixes are in the design review document (`doc/design_review.rst`).
 Figures of rows R1 to S3 are from the transistor schematics and the CI run of 2026-12-20 03:32 (`.ci/run` on a clean
-clone) unless another run is named. Rows W1 to W7 name their own runs; "CI run 21:00" is `.ci/run` on a clean clone
-with an empty HOME, started 2026-12-20 21:00, in which int1 is simulated from its extraction and the other blocks from
-their schematics. The model is not built.
+clone) unless another run is named. Rows W1 to W7 name their own runs; "CI run 21:00" and "CI run 02:32" are `.ci/run` on a clean
+clone with an empty HOME, started 2026-12-20 21:00 and 2026-12-21 02:32, in which int1 is simulated from its
+extraction and the other blocks from their schematics.
 
 | Finding | Status | Closed by |
 |---|---|---|
@@ -17,16 +17,16 @@ their schematics. The model is not built.
 | R5 end ranges | Closed in the control and decimator; sweeps to come | The half unit centres the ranges at -0.5 .. 1.5 and 62.5 .. 64.5 (the logic bench at k = 0 and 63 with both half bits, +-0.795 V and +-0.8 V, `tests/test_decimate.py`, and the reader tests with a comparator stuck high and low, which give k = 63 with the top range and k = 0 with the bottom range). The model_inl sweep is pending; the +-0.79 V transistor conversions (`make conv-ends`) both stopped with "timestep too small" (pending row conv_ends). |
 | R6 offset budget | Rows run; int1's share is over its budget | The offset bench counts one integration at zero input with all 130 units, the chopper and mismatch, and prints each sample's DAC share (from the units' own capacitances) and the remainder. `make offset-listing` (2026-12-20, `doc/offset_listing.md`): DAC share sigma 98.4 uV over the 20 seeds, int1's share 22.9 uV (ss_cold) and 43.8 uV (ff_hot), over the 20 uV budget; 2 of 40 samples over 250 uV, both sample 16, whose DAC share alone is 251.7 uV. |
 | R7 CI time | Missed; recorded | 1,157 transistors (budget 2,500). In the CI run 21:00 a conversion took 37 to 47 min of one core (171,000 to 215,000 Newton iterations at about 12 ms), against 10 min; an offset run 89 to 130 s against 1 min (50 to 93 s in `make offset-listing`); the whole CI 64 min and 359 core-minutes against 200 (README; pending rows conv_runtime, offset_runtime, ci_runtime). Earlier: 53 and 61 min a conversion in the CI run of 03:32. |
-| R8 model agreement | Pending | conv will print model_diff_ppm once the model exists. |
+| R8 model agreement | Built; not met | conv runs the model on the same conversion, from parameters it simulates itself at its corner, and prints model_diff_ppm. In the CI run 02:32 the one conversion that ran through (ff_hot, -70 %) read 38.2 ppm; the other eight stopped. Pending (model_agreement). |
 | R9 non-overlap | Closed | clkgen_gaps: gaps 14.7 ns (ff_hot), 23.7 ns (tt; `signoff sim signoff/mocza.toml clkgen_gaps --corner tt`, 2026-12-20), 35.4 ns (ss_cold), one rhigh and cap_cmim edge each; rows clkgen_gap and clkgen_gap_21. |
 | R10 logic power | Closed | conv's power_uw adds the control's bound from a Yosys synthesis against the typical Liberty (368 cells; 0.80 uW in the tt conversion that ran through, 0.83 uW at ff_hot). |
 | S1 control edge | Fixed | The control's registers take the falling edge of PH1, so SEL, HS and HI change in the non-overlap gap before PH2 closes the reference switches (`tests/cases/events_*.txt`, generated for PH1). The logic bench fails any change of them more than 10 ns after PH1 falls, outside a reset. |
 | S2 comparator offset at the input | Fixed; the model part is pending | Ci = 3.2 pF and adder weights 2/3 and 1/3; comp_offset row: 3 sigma within -4.30 .. 4.15 mV at the comparator over 20 samples, under 5 mV at the input. Drawing the offset with clipping in model_inl comes with the model. |
 | S3 input common mode | Open | The common-mode loop was sized for 0.6 V +- 25 mV, and no bench runs another input common mode yet; a wider range needs larger capacitors or cancellation at the input. Listed in `signoff/pending`. |
-| W1 decisions made by the solver | Open | The StrongARM's latch nodes carry 100 fF and Q comes from a NOR latch with 50 fF nodes, which the step control sees. conv prints wrong_decisions (strobes over 2 mV at the adder taken with the other sign), held at 0 by the own row conv_decisions: see the README's table for the CI run 21:00. Decks of 12.6 cycles at tt (2026-12-20, schematic): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions and k = 33, at 3.7 times the Newton iterations. `make conv-tight` compares a whole conversion the same way; it was not run (a tight conversion would take about two and a half hours of one core here). In the whole conversions of the CI run 21:00, 1 or 2 strobes each were still taken wrong: the latch decided right and flipped, still strobed, in the step across the PH1 edge (doc/failures.md). |
-| W2 Q not held through the reset | Partly fixed | The set-reset latch is set or cleared only by the latch node that falls, so the reset releases one input at a time; the control takes Q as PH1 rises, one gap after the strobe. conv prints q_hold_errors (Q off the rails, or changed, from 50 ns after a strobe to the next), own row conv_q_hold. In the 12.6-cycle decks Q still changed at the latch's reset or as PH2 rose in 1 or 2 of 12 intervals at tt and ff_hot; the control's decisions were right in every case. Pending. |
-| W3 conversions stop | Open | Gear-2 lost its step at clock edges and the trapezoidal rule rang on the kit buffers' outputs (doc/failures.md); the deck now uses damped trapezoidal steps of at most 200 ns and 1 ns clock edges, which ran the 12.6-cycle decks through at every corner. In the CI run 21:00, conversions still stopped (README); pending. |
-| W4 run time | Missed; recorded | conv prints accepted and rejected points, Newton iterations, sim_minutes and cpu_minutes. A 12.6-cycle deck takes 15,000 to 19,000 Newton iterations (about 12 ms each for the 1,181 devices), so a whole conversion is about 40 min of one core, against 10. Pending conv_runtime and ci_runtime. |
-| W5 offset | Open | The offset bench counts one integration and prints each sample's DAC share and remainder; `make offset-listing` (doc/offset_listing.md): DAC share sigma 98.4 uV, sample 16's DAC share alone 251.7 uV. int1 resized for its residual offset (22.9 uV ss_cold, 43.8 uV ff_hot, schematic) missed int1_settle on its redrawn extraction (8.09 us at ss_cold), so int1 keeps its drawn sizes. On the extraction the offset row read about -1.0 mV at ss_cold and -3.2 mV at ff_hot in every sample (CI run 21:00): the halves' floating nets were coupled unequally. With the halves drawn alike (679ac6b) every measured sample is within 250 uV and int1's share is 46.0 / 72.5 uV sigma (ss_cold / ff_hot), but ss_cold sample 12 stopped on vrefp (make offset-listing, 2026-12-21, doc/offset_listing.md). Pending. |
+| W1 decisions made by the solver | Fixed in the circuit; the row waits for conversions that run through | The comparator is self-timed: it resets about 10 ns after its first latch node falls, so it is no longer bistable at the PH1 edge, and its NOR output latch carries 200 fF a side, so that a flip moves three times the charge one solver step may get wrong unseen (doc/failures.md: decisions flipped while the strobe was high, Q flipped in one step). conv prints wrong_decisions, held at 0 by the own row conv_decisions. CI run 02:32: 0 wrong decisions in all 752 strobes of the nine conversions up to their stops; the row is pending because eight conversions stopped. Decks of 12.6 cycles at tt (2026-12-20): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions; `make conv-tight` (a whole conversion both ways) was not run. |
+| W2 Q not held through the reset | Fixed after the CI run; to be shown | The comparator's latch resets long before the PH1 edge and the NOR latch holds Q (200 fF a side). In the CI run 02:32 Q left its rail in 3 strobes of the stopped ff_hot conversions, as STROBE fell: the latch clock's gate saw done_b rise while STROBE was still falling. done is now cleared by STROBE delayed by one kit buffer (doc/failures.md). Pending (conv_q_hold). |
+| W3 conversions stop | Open | Found and fixed: gear-2 losing its step at clock edges and trapezoidal ringing (damped trapezoidal steps, 1 ns clock edges), stiff source nodes (the input pins' pad capacitance, the clock's source, the comparator bench's strobe wire), the comparator's latches starting in their metastable middle (`.ic`). In the CI run 02:32 eight of nine conversions still stopped, each within tens of ns of a clock edge, with no trouble node named (doc/failures.md). Pending. |
+| W4 run time | Missed; recorded | conv prints accepted and rejected points, Newton iterations, sim_minutes and cpu_minutes. CI run 02:32: the conversion that ran through took 204,709 Newton iterations and 47 min of one core, against 10; the whole CI 68 min and 445 core-minutes. Pending conv_runtime and ci_runtime. |
+| W5 offset | Open: one sample stops | int1's halves are drawn alike (the cause of the extraction's offset, traced by balancing its wiring capacitors: doc/failures.md). CI run 02:32: 39 of 40 samples within +-250 uV (-177.2 .. 166.7 uV at ss_cold, -201.0 .. 191.4 uV at ff_hot); ss_cold sample 6 stopped on VREFP. int1's share 46.0 / 72.5 uV sigma (ss_cold / ff_hot, `make offset-listing`, 2026-12-21, doc/offset_listing.md) against its 20 uV budget. Pending (offset, int1_offset_budget). |
 | W6 main job fails | Open with W3 | `make conv` runs the +5 % point at tt through the same deck; see W3. |
 | W7 two document folders | Closed | `docs/` folded into `doc/` (commit e356fc9). |
