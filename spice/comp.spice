@@ -67,8 +67,8 @@ Xsense_p decided_p latch_p VDD VSS sg13g2_inv_1
 Xsense_n decided_n latch_n VDD VSS sg13g2_inv_1
 Xhold_q Q decided_n q_b VDD VSS sg13g2_nor2_1
 Xhold_q_b q_b decided_p Q VDD VSS sg13g2_nor2_1
-* 200 fF on each latch output: a flip of Q moves 240 fC, three times what the conversion's step control lets pass in
-* one step (truncation tolerance 7 x charge tolerance 10 fC), so a step cannot flip the latch unseen (doc/failures.md)
+* 200 fF on each latch output: a flip of Q moves 240 fC, three times the 7 x 10 fC that the conversion's step control
+* lets pass in one step; a 72 fC latch flipped unseen (doc/failures.md)
 XCq Q VSS cap_cmim w=11.47u l=11.47u
 XCq_b q_b VSS cap_cmim w=11.47u l=11.47u
 

@@ -162,8 +162,18 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   with both latch nodes high and the sense inverters low. Newton's solution of that step landed on the NOR latch's
   other state, and the step control let it pass: it admits a charge error of trtol x chgtol = 7 x 10 fC, and the
   latch's output nodes (50 + 10 fF) swing 72 fC. With 200 fF on Q and q_b (240 fC a flip) the same deck kept Q at
-  1.20 V through that gap and decided the first three strobes right. This is the review's W1 in its last form: a
-  bistable node must swing several times the charge that one step may get wrong unseen.
+  1.20 V through that gap and decided the first three strobes right, and the CI run of 2026-12-21 02:32 decided all
+  752 strobes right; but the done latch below flipped at 200 fF too, so the charge alone is not the whole cure.
+- **The done latch flipped in one step (open).** In the CI run of 2026-12-21 02:32, Q left its rail as STROBE fell
+  after 3 strobes of the ff_hot conversions. The ff_hot +5 % deck, rerun to 206 us with the comparator's nodes saved:
+  at 205.078 us, in the 2.2 ns step that follows the CLK edge and before STROBE had moved, done fell from 1.32 to
+  0.02 V and done_b rose, with done_set_b high and STROBE high, so nothing drove them; the latch clock rose, both
+  latch nodes dipped to 0.75 V, and Q fell to 0.18 V. Two tries, each rerun on the same deck: done cleared from a
+  delayed strobe (a first guess, a race of the clock gate as STROBE fell) flipped the same way, as the flip comes
+  before STROBE falls; 200 fF on done and done_b still flipped it (1.32 to 0.29 V in one 1.9 ns step after the CLK
+  edge), though Q held. So the step control does not see this flip whatever the node's charge: the steps that follow
+  a clock edge are where the solver lands on a latch's other state. Neither try was kept; bounding the steps after
+  each clock edge in the deck is the next one.
 - **A reset on the first fall locked in the common dip.** A first self-timed version reset the latch as soon as one
   node had fallen and Q agreed. At small inputs both nodes dip together towards the sense inverters' threshold, and
   the inverter that crossed first decided: comp_offset's 3 sigma grew from -4.43 .. 4.35 to -5.09 .. 5.07 mV (tt, 20

@@ -23,8 +23,8 @@ extraction and the other blocks from their schematics.
 | S1 control edge | Fixed | The control's registers take the falling edge of PH1, so SEL, HS and HI change in the non-overlap gap before PH2 closes the reference switches (`tests/cases/events_*.txt`, generated for PH1). The logic bench fails any change of them more than 10 ns after PH1 falls, outside a reset. |
 | S2 comparator offset at the input | Fixed; the model part is pending | Ci = 3.2 pF and adder weights 2/3 and 1/3; comp_offset row: 3 sigma within -4.30 .. 4.15 mV at the comparator over 20 samples, under 5 mV at the input. Drawing the offset with clipping in model_inl comes with the model. |
 | S3 input common mode | Open | The common-mode loop was sized for 0.6 V +- 25 mV, and no bench runs another input common mode yet; a wider range needs larger capacitors or cancellation at the input. Listed in `signoff/pending`. |
-| W1 decisions made by the solver | Fixed in the circuit; the row waits for conversions that run through | The comparator is self-timed: it resets about 10 ns after its first latch node falls, so it is no longer bistable at the PH1 edge, and its NOR output latch carries 200 fF a side, so that a flip moves three times the charge one solver step may get wrong unseen (doc/failures.md: decisions flipped while the strobe was high, Q flipped in one step). conv prints wrong_decisions, held at 0 by the own row conv_decisions. CI run 02:32: 0 wrong decisions in all 752 strobes of the nine conversions up to their stops; the row is pending because eight conversions stopped. Decks of 12.6 cycles at tt (2026-12-20): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions; `make conv-tight` (a whole conversion both ways) was not run. |
-| W2 Q not held through the reset | Fixed after the CI run; to be shown | The comparator's latch resets long before the PH1 edge and the NOR latch holds Q (200 fF a side). In the CI run 02:32 Q left its rail in 3 strobes of the stopped ff_hot conversions, as STROBE fell: the latch clock's gate saw done_b rise while STROBE was still falling. done is now cleared by STROBE delayed by one kit buffer (doc/failures.md). Pending (conv_q_hold). |
+| W1 decisions made by the solver | Fixed in the circuit; the row waits for conversions that run through | The comparator is self-timed: it resets about 10 ns after its first latch node falls, so it is no longer bistable at the PH1 edge, and its NOR output latch carries 200 fF a side, three times the charge that one solver step may get wrong unseen (doc/failures.md: decisions flipped while the strobe was high, Q flipped in one step; the done latch still flipped at 200 fF, W2). conv prints wrong_decisions, held at 0 by the own row conv_decisions. CI run 02:32: 0 wrong decisions in all 752 strobes of the nine conversions up to their stops; the row is pending because eight conversions stopped. Decks of 12.6 cycles at tt (2026-12-20): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions; `make conv-tight` (a whole conversion both ways) was not run. |
+| W2 Q not held through the reset | Open | The comparator's latch resets long before the PH1 edge and the NOR latch holds Q (200 fF a side). In the CI run 02:32 Q left its rail in 3 strobes of the stopped ff_hot conversions, as STROBE fell: the comparator's done latch flipped in one solver step after the CLK edge and restarted the latch; 200 fF on done and done_b did not stop it (doc/failures.md). Pending (conv_q_hold). |
 | W3 conversions stop | Open | Found and fixed: gear-2 losing its step at clock edges and trapezoidal ringing (damped trapezoidal steps, 1 ns clock edges), stiff source nodes (the input pins' pad capacitance, the clock's source, the comparator bench's strobe wire), the comparator's latches starting in their metastable middle (`.ic`). In the CI run 02:32 eight of nine conversions still stopped, each within tens of ns of a clock edge, with no trouble node named (doc/failures.md). Pending. |
 | W4 run time | Missed; recorded | conv prints accepted and rejected points, Newton iterations, sim_minutes and cpu_minutes. CI run 02:32: the conversion that ran through took 204,709 Newton iterations and 47 min of one core, against 10; the whole CI 68 min and 445 core-minutes. Pending conv_runtime and ci_runtime. |
 | W5 offset | Open: one sample stops | int1's halves are drawn alike (the cause of the extraction's offset, traced by balancing its wiring capacitors: doc/failures.md). CI run 02:32: 39 of 40 samples within +-250 uV (-177.2 .. 166.7 uV at ss_cold, -201.0 .. 191.4 uV at ff_hot); ss_cold sample 6 stopped on VREFP. int1's share 46.0 / 72.5 uV sigma (ss_cold / ff_hot, `make offset-listing`, 2026-12-21, doc/offset_listing.md) against its 20 uV budget. Pending (offset, int1_offset_budget). |
