@@ -39,6 +39,15 @@ def figure(width=6.4, height=3.6, columns=1):
     return plt.subplots(1, columns, figsize=(width, height), dpi=100)
 
 
+def label(axes, xlabel, ylabel, title, **legend):
+    """Axis labels, title, grid and legend as every plot of the sheet draws them."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(**legend)
+
+
 def save(fig, name, runs):
     """Footnote with the runs, then the PNG in doc/."""
     text = "\n".join(run if len(run) < 150 else run[:147] + "..." for run in runs)
