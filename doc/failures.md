@@ -116,6 +116,14 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   sampling switches opened. With the input pins' 1 pF of pad and ESD in the deck the same conversion runs past that
   edge. The same kind of node stopped earlier decks (IBIAS, STROBE in comp_decide, above).
 
+- **Stops in the CI run of 2026-12-21 02:32.** Eight of nine conversions stopped with "timestep too small" (KLU names
+  no node), at 0.15 to 2.68 ms, each within tens of ns of a CLK edge, after the stiff nodes and the metastable start
+  above were fixed. The ss_cold +60 % deck stops at 146.526 us again when rerun, so the stop is the deck's and not the
+  machine's. A comb of breakpoints after every CLK edge (0.5 to 64 ns, 14 a edge) made the same deck stop earlier,
+  at 136.764 us, 45 ns after a rising edge: bounding the steps there is not the cure. To read a trouble node, the same deck
+  was run without KLU, and with reltol 1e-4: both stopped at the operating point of t = 0 ("Transient op failed"),
+  which the comparator's `.ic` power-on state enters; with KLU and reltol 1e-3 it solves. Open (W3).
+
 ## Control testbench and flow
 
 Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in `model/mocza_analog.sv`) and
