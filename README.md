@@ -96,8 +96,8 @@ Run times on this machine (8 cores), in the CI run: the whole CI took 68 min of 
 user and system time, against 200. The conversion that ran through (ff_hot, -70 %) took 204,709 Newton iterations
 (31,577 accepted and 7,914 rejected points), 56 min of wall time and 47 min of one core with ten runs sharing the
 eight cores, against R7's 10 minutes; a conversion also spends about 40 s simulating the model's parameters. An
-offset run took about 100 s, against 1 min. The model benches (model_inl, 20 samples, and model_noise) took about
-15 core-minutes, and the inl fault reruns model_inl. These misses are in `signoff/pending` (conv_runtime,
+offset run took about 100 s, against 1 min. The model benches took 18.8 core-minutes (model_inl's 20 samples 14.9,
+model_noise's two runs 3.9), and the inl fault reruns model_inl. These misses are in `signoff/pending` (conv_runtime,
 offset_runtime, ci_runtime, model_runtime).
 
 ## Known problems
