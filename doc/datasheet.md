@@ -165,7 +165,9 @@ its output common mode within +-50 mV over 2048 cycles for an input common mode 
 2026-12-20 03:32 (the first cut, all schematics) int1's output common mode peaked 57.7 mV (tt, -70 %) and 79.5 mV
 (ff_hot, +60 %) away from VCM in the 128 fine cycles of the conversions that ran through, over the 50 mV it was
 sized for (`doc/review.md`, R3). `make icm-range`, one conversion at tt and +5 % with the input common mode at
-0.54 V and at 0.66 V, has not reported yet. The 2048-cycle record of int1 and the DAC at ss_cold and ff_hot (about
+0.54 V and at 0.66 V (2026-12-21 03:42, the circuits of run CI), found k = 33 at both, as at 0.6 V, and decided every
+strobe over 2 mV right, but both conversions stopped with "timestep too small" (at 2.012 and 1.426 ms) and gave no
+figure. The 2048-cycle record of int1 and the DAC at ss_cold and ff_hot (about
 10 hours of one core) has not been run. Until both are in, the input common mode is specified at 0.6 V only.
 
 ## Pins
