@@ -123,7 +123,7 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
   at 136.764 us, 45 ns after a rising edge: bounding the steps there is not the cure. To read a trouble node, the same deck
   was run without KLU, and with reltol 1e-4: both stopped at the operating point of t = 0 ("Transient op failed"),
   which the comparator's `.ic` power-on state enters; with KLU and reltol 1e-3 it solves. Read with every node saved
-  from 146.3 us: the last accepted step (9.4 ns, to 146.526 us) took clkgen's ph1_off from 0 to 0.22 V as CLK fell,
+  from 146.3 us: the last accepted step (9.4 ns, to 146.526 us) took clkgen's ph1_off from 0 to 0.22 V 42 ns after CLK fell,
   the start of PH1's fall, and no node had moved far in the steps before; the only node off the rails was the stack
   node inside the comparator's done_b gate, at -0.24 V since done last fell. Open (W3).
 
