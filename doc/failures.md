@@ -119,13 +119,13 @@ from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --cor
 - **Stops in the CI run of 2026-12-21 02:32.** Eight of nine conversions stopped with "timestep too small" (KLU names
   no node), at 0.15 to 2.68 ms, each within tens of ns of a CLK edge, after the stiff nodes and the metastable start
   above were fixed. The ss_cold +60 % deck stops at 146.526 us again when rerun, so the stop is the deck's and not the
-  machine's. A comb of breakpoints after every CLK edge (0.5 to 64 ns, 14 a edge) made the same deck stop earlier,
-  at 136.764 us, 45 ns after a rising edge: bounding the steps there is not the cure. To read a trouble node, the same deck
-  was run without KLU, and with reltol 1e-4: both stopped at the operating point of t = 0 ("Transient op failed"),
-  which the comparator's `.ic` power-on state enters; with KLU and reltol 1e-3 it solves. Read with every node saved
-  from 146.3 us: the last accepted step (9.4 ns, to 146.526 us) took clkgen's ph1_off from 0 to 0.22 V 42 ns after CLK fell,
-  the start of PH1's fall, and no node had moved far in the steps before; the only node off the rails was the stack
-  node inside the comparator's done_b gate, at -0.24 V since done last fell. Open (W3).
+  machine's. A comb of breakpoints after every CLK edge (0.5 to 64 ns, 14 a edge) made the same deck stop earlier, at
+  136.764 us, 45 ns after a rising edge: bounding the steps there is not the cure. To read a trouble node, the same
+  deck was run without KLU, and with reltol 1e-4: both stopped at the operating point of t = 0 ("Transient op
+  failed"), which the comparator's `.ic` power-on state enters; with KLU and reltol 1e-3 it solves. Read with every
+  node saved from 146.3 us: the last accepted step (9.4 ns, to 146.526 us) took clkgen's ph1_off from 0 to 0.22 V 42
+  ns after CLK fell, the start of PH1's fall, and no node had moved far in the steps before; the only node off the
+  rails was the stack node inside the comparator's done_b gate, at -0.24 V since done last fell. Open (W3).
 
 ## Control testbench and flow
 
