@@ -81,8 +81,8 @@ XCw_out1p out1p VSS cparasitic c=3f
 XCw_out1n out1n VSS cparasitic c=3f
 XCw_out2p out2p VSS cparasitic c=3f
 XCw_out2n out2n VSS cparasitic c=3f
-* The latch's logic nodes carry 10 fF each, a route across the comparator: with their 12 fC swing the simulator's step
-* control sees each edge, where a few fF of gate charge stayed under its charge tolerance (doc/failures.md).
+* The latch's logic nodes carry 10 fF each, a route across the comparator. With a few fF of gate charge alone, 2 or 3
+* of comp_decide's 20 samples stopped at a STROBE edge; with these all 20 run (doc/failures.md).
 XCw_decided_p decided_p VSS cparasitic c=10f
 XCw_decided_n decided_n VSS cparasitic c=10f
 XCw_detect_b detect_b VSS cparasitic c=10f

@@ -111,8 +111,9 @@ offset_runtime, ci_runtime, model_runtime).
 - **Q left its rail as STROBE fell** in three strobes of the ff_hot conversions of the CI run. Read on the waveforms:
   in the 2 ns step that follows the CLK edge ending the strobe, the comparator's `done` latch (two kit NAND gates)
   flipped with nothing driving it, the latch clock rose again and the StrongARM's restart reached the output latch.
-  200 fF on done and done_b did not stop the flip (1.32 to 0.29 V in one 1.9 ns step), so the solver's steps across
-  clock edges, not the nodes' charge, are the open cause (doc/failures.md).
+  200 fF on done and done_b did not stop the flip (1.32 to 0.29 V in one 1.9 ns step; the CI run's ff_hot +5 % deck
+  rerun by hand to 206 us, 2026-12-21, int1 extracted), so the solver's steps across clock edges, not the nodes'
+  charge, are the open cause (doc/failures.md).
 - **Noise** is 3.9 uVrms at 27 C and 4.2 uVrms at 70 C on the model against 3 uVrms: int1's auto-zero noise sampled
   on Cc sets it (doc/failures.md, real-number model).
 

@@ -5,7 +5,7 @@ Each block's shortest bench, run once outside CI at the crossings that the speci
 `signoff/crossed/mocza_crossed.toml`, which includes `signoff/mocza.toml` and adds four corners; the locked corners
 stay as they are. Each corner ran int1_gain (at 0, 27 and 70 C, int1 from its extraction), bias_startup (1 us and
 1 ms ramps), int2_loop, comp_decide (2 mismatch samples), switch_settle and clkgen_gaps, and int1_gain once more in
-2 mismatch samples. int1's drawing was the one before its halves were matched (commit 2418742) for the first three
+2 mismatch samples; the other blocks are their schematics. int1's drawing was the one before its halves were matched (commit 2418742) for the first three
 corners; the build was redrawn (merge of branch sym) while ff_hot_wcs ran, so that corner may have read either.
 
 | Corner | Process, supply, temperature, passives |

@@ -1,10 +1,12 @@
 # Design failures
 
-Each entry is a failure met while building Mocza, its cause and its fix. Every figure is from the transistor
-schematics, in the bench or deck the entry names, run once at the corner it gives while the block was designed
-(`signoff sim signoff/mocza.toml BENCH --corner C`, or a deck cut down to a few cycles of the conversion); figures
-that the CI run of 2026-12-20 made say so. None comes from the model, and only those under "Layout of int1" come
-from a layout (int1's extraction, `signoff sim signoff/int1.toml int1_gain --corner C`).
+Each entry is a failure met while building Mocza, its cause and its fix, with the run that showed it: a bench or
+deck run once at the corner it gives (`signoff sim signoff/mocza.toml BENCH --corner C`, a deck cut down to a few
+cycles of the conversion, or a CI run's deck rerun by hand), or a CI run, which the entry names. Entries up to the
+drawing of int1 come from the transistor schematics. From then on every bench of mocza.toml simulates int1's
+extraction (the entries under "Layout of int1", the conversion and offset entries of 2026-12-20 and 2026-12-21, and
+the comparator entries that read a whole conversion); the entries under "Real-number model" come from the model, its
+parameters simulated with int1 extracted; the other blocks stay schematics throughout.
 
 ## Converter and control
 
@@ -192,15 +194,12 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   at 0.1 mV, ss_cold), so the latch overrules an early crossing before its reset: -4.29 .. 4.02 mV.
 - **"Timestep too small" as STROBE rose.** With the self-timed latch, 2 or 3 of the 20 comp_decide samples stopped
   within a few ns of a STROBE edge, and any small change of the circuit moved which ones; two whole conversions at tt
-  stopped at a strobe too (234.376 and 332.033 us). The new gates' outputs and stack nodes hold a few fF, whose
-  charge swing (a few fC) stays under the step control's charge tolerance (1e-14 C), so a step could cross their
-  edges unresolved. A charge tolerance of 1e-16 C ran all 20 samples and moved no offset by more than 27 uV. The
-  latch's logic nodes now carry 10 fF of route each (12 fC a swing), and all 20 samples run at the kit's default
-  tolerance. The bench's STROBE also carries the 10 fF wire that it has in the converter: it was driven through
-  500 ohm into one gate, a 1 ps time constant.
-
-## First integrator and bias
-
+  stopped at a strobe too (234.376 and 332.033 us). The new gates' outputs and stack nodes hold a few fF, a charge
+  swing of a few fC, under the step control's charge tolerance (1e-14 C); that this let a step cross their edges
+  unresolved is a reading, not shown. A charge tolerance of 1e-16 C ran all 20 samples and moved no offset by more
+  than 27 uV. The latch's logic nodes now carry 10 fF of route each (12 fC a swing), and all 20 samples run at the
+  kit's default tolerance. The bench's STROBE also carries the 10 fF wire that it has in the converter: it was driven
+  through 500 ohm into one gate, a 1 ps time constant.  ## First integrator and bias
 - A PMOS-only pass switch could not pull the PMOS cascode gate down to its bias at ss_cold (8.4 us tail). Fixed with
   transmission gates on every cascode-bias switch.
 - The 0.5 um common-mode capacitor switch had about 100 kohm at mid-rail at ss_cold, a slow pole-zero pair with
