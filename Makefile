@@ -96,8 +96,9 @@ conv-tight: setup rtl layout
 # RECORD OUTSIDE CI: THE SECOND REVIEW'S S3, ONE CONVERSION AT TT WITH THE INPUT COMMON MODE AT 0.54 V AND AT 0.66 V
 icm-range: setup rtl layout
 	CONV_INPUT_CM=0.54 $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/icm-0.54 & \
+	low=$$!; \
 	CONV_INPUT_CM=0.66 $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/icm-0.66 & \
-	wait
+	high=$$!; status=0; wait $$low || status=1; wait $$high || status=1; exit $$status
 
 # RECORD OUTSIDE CI: EACH OFFSET SAMPLE'S DAC SHARE AND REMAINDER, AT SS_COLD AND FF_HOT
 OFFSET_OUT ?= build/signoff/offset-listing
