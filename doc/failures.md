@@ -126,8 +126,35 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   deck was run without KLU, and with reltol 1e-4: both stopped at the operating point of t = 0 ("Transient op
   failed"), which the comparator's `.ic` power-on state enters; with KLU and reltol 1e-3 it solves. Read with every
   node saved from 146.3 us: the last accepted step (9.4 ns, to 146.526 us) took clkgen's ph1_off from 0 to 0.22 V 42
-  ns after CLK fell, the start of PH1's fall, and no node had moved far in the steps before; the only node off the
-  rails was the stack node inside the comparator's done_b gate, at -0.24 V since done last fell. Open (W3).
+  ns after CLK fell, 30 ns after PH1 had fallen and the start of PH2's rise (ph1_off opens PH2's gate), and no node
+  had moved far in the steps before; the only node off the rails was the stack node inside the comparator's done_b
+  gate, at -0.24 V since done last fell. Open (W3).
+- **The stops, read at the solver (2026-12-21, W3 still open).** The CI run's ss_cold +60 % deck (int1 extracted),
+  rerun by hand, stops at 146.526 us in 3.3 min of one core, every time. The same deck with `set ngdebug` names a NaN
+  node only at the operating point of t = 0, which gmin stepping then solves, and none at the stop; with the iteration
+  limit itl4 at 3 or 100, with pivtol 1e-8, and with the kit capacitor's 55 mohm series resistor taken out of
+  cap_cmim, it takes the same time points and stops at the same 146.526 us. Each of these moved the stop instead of
+  removing it: trapezoidal integration undamped (xmu 0.5: 244.18 us), gear-2 (175.80 us), xtrtol 1 (97.70 us), rshunt
+  1e12 (146.484 us), KLU's pivot threshold pivrel 0.1 (this deck past its stop, but the ss_cold +5 % deck to 410.20 us
+  and the ff_hot +60 % deck to 1064.47 us), 10 aF of cshunt on every node (this deck through, 12.2 ppm; the tt -70 %
+  deck to 78.14 us, ss_cold +5 % to 214.88 us), the control's output delay at 3 ns (302.78 us), the input bridge's
+  fall delay at 2 ns (371.14 us), and plain resistors in place of the rhigh of clkgen and the comparator (ss_cold +5 %
+  to 156.29 us). Two runs of this deck went through the whole conversion: 10 aF of cshunt (above), and the control's
+  output delay with the input bridge's fall delay at 2 ns (4.6 ppm, 0 wrong decisions, Q held); the control's outputs
+  played back from a file in place of the co-simulation ran this deck and the tt +5 % deck past their stops (to 150 us
+  and 0.93 ms). None was kept: each went through on one deck only, and cshunt on other decks and the neighbouring
+  delays above stopped. Each stop, the 18 of these runs and the 8 of the CI run, falls within 45 ns after a CLK edge:
+  two at the edge itself, the others 12 to 45 ns after it, where clkgen's slow edge crosses its inverter and the next
+  phase rises (PH2 closing the DAC's reference switches, or PH1 closing the sampling switches); about one stop in
+  every 0.1 to 2 ms of conversion, at every corner. Without XSPICE at all, the control's outputs as recorded in the tt
+  +5 % and ss_cold +60 % conversions up to their stops (held after their last change) driven as PWL sources with 2 ns
+  edges into the same kit buffers, seven decks were run: the tt +5 % deck stopped at 185.58 us and the ss_cold +5 %
+  deck at 537.15 us, both with "trouble with node vrefp", and the ff_hot +60 % deck at 195.32 us with "trouble with
+  node xdut.xbias.su_a" (the stack node of the bias start-up's long PMOS), each again within 45 ns after a CLK edge.
+  So the co-simulation is not the cause (with it, ngspice named no node), and no setting of the solver or of the kit's
+  passive models tried here removes the stops; they are tied to the step at a phase's rise, where the trouble node is
+  most often the reference pin VREFP as the DAC's rails switch to it. Next: a deck of clkgen, the DAC and int1 alone
+  that reproduces a stop, read at the switches that the rising phase closes. Open (W3).
 
 ## Control testbench and flow
 
@@ -199,7 +226,9 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   unresolved is a reading, not shown. A charge tolerance of 1e-16 C ran all 20 samples and moved no offset by more
   than 27 uV. The latch's logic nodes now carry 10 fF of route each (12 fC a swing), and all 20 samples run at the
   kit's default tolerance. The bench's STROBE also carries the 10 fF wire that it has in the converter: it was driven
-  through 500 ohm into one gate, a 1 ps time constant.  ## First integrator and bias
+  through 500 ohm into one gate, a 1 ps time constant.
+
+## First integrator and bias
 - A PMOS-only pass switch could not pull the PMOS cascode gate down to its bias at ss_cold (8.4 us tail). Fixed with
   transmission gates on every cascode-bias switch.
 - The 0.5 um common-mode capacitor switch had about 100 kohm at mid-rail at ss_cold, a slow pole-zero pair with
