@@ -103,16 +103,16 @@ offset_runtime, ci_runtime, model_runtime).
 ## Known problems
 
 - **Conversions that stop.** Eight of the nine conversions of the CI run stopped with ngspice's "timestep too small",
-  at 0.15 to 2.68 ms, each within a few tens of ns of a clock edge. Stiff source nodes (the bench's input and
-  clock, a comparator bench's strobe) and a metastable start were found and fixed, and the stops moved but did not
-  end. Rerun by hand (2026-12-21), a stopping deck stopped at the same point with every iteration limit and with the
-  kit capacitor's series resistor taken out; eleven other settings of the solver, the control's co-simulation and the
+  at 0.15 to 2.68 ms, each within a few tens of ns of a clock edge. Stiff source nodes (the bench's input and clock, a
+  comparator bench's strobe) and a metastable start were found and fixed, and the stops moved but did not end. Rerun
+  by hand (2026-12-21), a stopping deck stopped at the same point with every iteration limit and with the kit
+  capacitor's series resistor taken out; eleven other settings of the solver, the control's co-simulation and the
   kit's passive models each moved the stops to other decks or times; decks without XSPICE, the control's recorded
-  outputs played as PWL sources, stopped too, most often on the reference pin VREFP; every stop falls within 45 ns
-  after a CLK edge, most as the next phase rises. The likely cause, read in ngspice 45 and not shown: its KLU solver
-  reuses the pivots of the first time point and refreshes them only on an exactly zero pivot, so after the matrix
-  changes at a phase edge its solves can go inaccurate and Newton fails at every step size (doc/failures.md). Every
-  conversion row stays pending.
+  outputs played as PWL sources, stopped too (ngspice naming most often VREFP, the first free node of its list); every
+  stop falls within 45 ns after a CLK edge, most as the next phase rises. The likely cause, read in ngspice 45 and not
+  shown: its KLU solver reuses the pivots of the first time point and refreshes them only on an exactly zero pivot, so
+  after the matrix changes at a phase edge its solves can go inaccurate and Newton fails at every step size
+  (doc/failures.md). Every conversion row stays pending.
 - **Offset sample stop.** ss_cold sample 6 of the offset row stopped on VREFP as the DAC's rails switched, with the
   references decoupled by 1 nF; the other 39 samples are within +-250 uV. Rerun by hand with KLU's pivot threshold
   at 0.1 or with 10 aF on every node it ran through (-16.3 and -17.6 uV); neither setting was kept, since both move

@@ -148,25 +148,28 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   phase rises (PH2 closing the DAC's reference switches, or PH1 closing the sampling switches); about one stop in
   every 0.1 to 2 ms of conversion, at every corner. Without XSPICE at all, the control's outputs as recorded in the tt
   +5 % and ss_cold +60 % conversions up to their stops (held after their last change) driven as PWL sources with 2 ns
-  edges into the same kit buffers, seven decks were run: the tt +5 % deck stopped at 185.58 us and the ss_cold +5 %
-  deck at 537.15 us, both with "trouble with node vrefp", and the ff_hot +60 % deck at 195.32 us with "trouble with
-  node xdut.xbias.su_a" (the stack node of the bias start-up's long PMOS), each again within 45 ns after a CLK edge.
-  So the co-simulation is not the cause (with it, ngspice named no node), and no setting of the solver or of the kit's
-  passive models tried here removes the stops; they are tied to the step at a phase's rise, where the trouble node is
-  most often the reference pin VREFP as the DAC's rails switch to it. What the solver does there, read in ngspice 45's
-  Newton loop and its KLU interface: the loop raises any iteration limit below 100 to 100 (so itl4 changed nothing,
-  and the 1,212 iterations of the stopping point are twelve attempts of 101 iterations each, from 9.4 ns down to 2e-18
-  s), and KLU refactors each Newton matrix with the pivots of its last full factorization, taken at the first time
-  point, asking for new pivots only when a pivot is exactly zero. At 2e-18 s every node is held by its capacitance,
-  and Newton with exact solves converges in a few iterations; 101 iterations without convergence there, and a trouble
-  node that is the first free node of the list (vrefp comes after vdd and vrefp_source) or a floating one (addp, the
-  start-up's stack node), point to linear solves that the stale pivots have made inaccurate after the matrix changed.
-  That is the likely cause; it is read, not shown, since ngspice offers no setting that refreshes the pivots, and none
-  of the settings above does. In both traced stops (ss_cold +60 % with XSPICE, tt +5 % without) the last accepted
-  step, 9.4 and 4.9 ns long, ended as clkgen's ph1_off began to rise from its slow edge, an edge the circuit makes
-  itself and so without a breakpoint: the solver enters the rising phase's switching with a long step, and the
-  attempts that follow fail at every size. Next: a deck of clkgen, the DAC and int1 alone that reproduces a stop, and
-  phase edges that reach the solver as breakpoints. Open (W3).
+  edges into the same kit buffers, seven decks were started and five stopped, each again within 45 ns after a CLK
+  edge: tt +5 % at 185.58 us, ss_cold +5 % at 537.15 us and ff_hot +5 % at 976.56 us with "trouble with node vrefp",
+  tt +60 % at 1171.89 us on xdut.addp, and ff_hot +60 % at 195.32 us on xdut.xbias.su_a (the stack node of the bias
+  start-up's long PMOS); the other two were ended by hand after about 20 min. So the co-simulation is not the cause
+  (with it, ngspice named no node), and no setting of the solver or of the kit's passive models tried here removes the
+  stops; they are tied to the step at a phase's rise. What the solver does there, read in ngspice 45's Newton loop and
+  its KLU interface: the loop raises any iteration limit below 100 to 100 (so itl4 changed nothing, and the 1,212
+  iterations of the stopping point are twelve attempts of 101 iterations each, from 9.4 ns down to 2e-18 s), and KLU
+  refactors each Newton matrix with the pivots of its last full factorization, taken at the first time point, asking
+  for new pivots only when a pivot is exactly zero. At 2e-18 s every node is held by its capacitance, and Newton with
+  exact solves converges in a few iterations; 101 iterations without convergence there, and a trouble node that is the
+  first free node of the list (vrefp comes after vdd and vrefp_source) or a floating one (addp, the start-up's stack
+  node), point to linear solves that the stale pivots have made inaccurate after the matrix changed. That is the
+  likely cause; it is read, not shown, since ngspice offers no setting that refreshes the pivots, and none of the
+  settings above does. In both traced stops (ss_cold +60 % with XSPICE, tt +5 % without) the last accepted step, 9.4
+  and 4.9 ns long, ended as clkgen's ph1_off began to rise from its slow edge, an edge the circuit makes itself and so
+  without a breakpoint: the solver enters the rising phase's switching with a long step, and the attempts that follow
+  fail at every size. ngspice's own sparse solver, which prefers diagonal pivots, ran the tt +5 % deck without XSPICE
+  past KLU's stop at 185.58 us to 400 us (3.43 uA of supply), one deck; with XSPICE its operating point fails, as
+  before, and with `uic` its first time point. Next: a deck of clkgen, the DAC and int1 alone that reproduces a stop;
+  the sparse solver with an operating point that it can solve, over several whole conversions; phase edges that reach
+  the solver as breakpoints. Open (W3).
 
 ## Control testbench and flow
 
