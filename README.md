@@ -34,7 +34,7 @@ every bench, the other five blocks from their schematics with estimated wire loa
 445 core-minutes. (`signoff` labels the rows of mocza.toml "on the schematic" even where int1 is its extraction;
 the run folders' netlists hold the extracted int1.) A second CI run, started 2026-12-21 08:02 on commit d708afe (the
 same circuits and benches; comments and documents changed), gave every figure of the first again, the same verdicts
-and the same nine conversion stops, exit 0, in 64 min and 411 core-minutes.
+and the same eight conversion stops, exit 0, in 64 min and 411 core-minutes.
 
 | Row (limit) | Figure | Corners | Status |
 |---|---|---|---|
