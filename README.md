@@ -112,9 +112,10 @@ offset_runtime, ci_runtime, model_runtime).
   kit's passive models each moved the stops to other decks or times; decks without XSPICE, the control's recorded
   outputs played as PWL sources, stopped too (ngspice naming most often VREFP, the first free node of its list); every
   stop falls within 45 ns after a CLK edge, most as the next phase rises. The likely cause, read in ngspice 45 and not
-  shown: its KLU solver reuses the pivots of the first time point and refreshes them only on an exactly zero pivot, so
-  after the matrix changes at a phase edge its solves can go inaccurate and Newton fails at every step size
-  (doc/failures.md). Every conversion row stays pending.
+  shown: its Newton loop keeps the linear solver's pivot order from the first time point and reorders only when a
+  factorization reports a singular matrix, so after the matrix changes at a phase edge the solves can go inaccurate
+  and Newton fails at every step size; ngspice's sparse solver stopped too (doc/failures.md). Every conversion row
+  stays pending.
 - **Offset sample stop.** ss_cold sample 6 of the offset row stopped on VREFP as the DAC's rails switched, with the
   references decoupled by 1 nF; the other 39 samples are within +-250 uV. Rerun by hand with KLU's pivot threshold
   at 0.1 or with 10 aF on every node it ran through (-16.3 and -17.6 uV); neither setting was kept, since both move

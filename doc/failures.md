@@ -166,10 +166,13 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   and 4.9 ns long, ended as clkgen's ph1_off began to rise from its slow edge, an edge the circuit makes itself and so
   without a breakpoint: the solver enters the rising phase's switching with a long step, and the attempts that follow
   fail at every size. ngspice's own sparse solver, which prefers diagonal pivots, ran the tt +5 % deck without XSPICE
-  past KLU's stop at 185.58 us to 400 us (3.43 uA of supply), one deck; with XSPICE its operating point fails, as
-  before, and with `uic` its first time point. Next: a deck of clkgen, the DAC and int1 alone that reproduces a stop;
-  the sparse solver with an operating point that it can solve, over several whole conversions; phase edges that reach
-  the solver as breakpoints. Open (W3).
+  past KLU's stop at 185.58 us to 400 us (3.43 uA of supply); with XSPICE its operating point fails, as before, and
+  with `uic` from zero its first time point. Started instead from KLU's solution at 1 ns (`wrnodev`, then `uic`), it
+  stopped three of eight CI decks within their first millisecond: ff_hot +60 % at 97.66 us on xdut.xbias.vn, ss_cold
+  -70 % at 517.62 us on vrefp, ss_cold +5 % at 556.68 us (the other five were ended at about 15 min). So the sparse
+  solver is no cure either; ngspice's Newton loop reorders it too only at the first time point or when its
+  factorization reports a singular matrix. Next: a deck of clkgen, the DAC and int1 alone that reproduces a stop, and
+  phase edges that reach the solver as breakpoints. Open (W3).
 
 ## Control testbench and flow
 
