@@ -171,8 +171,12 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   stopped three of eight CI decks within their first millisecond: ff_hot +60 % at 97.66 us on xdut.xbias.vn, ss_cold
   -70 % at 517.62 us on vrefp, ss_cold +5 % at 556.68 us (the other five were ended at about 15 min). So the sparse
   solver is no cure either; ngspice's Newton loop reorders it too only at the first time point or when its
-  factorization reports a singular matrix. Next: a deck of clkgen, the DAC and int1 alone that reproduces a stop, and
-  phase edges that reach the solver as breakpoints. Open (W3).
+  factorization reports a singular matrix. A first cut-down deck, the tt +5 % deck without XSPICE with the comparator,
+  int2 and int1 left out (their loads and bias sinks kept, their nodes held at VCM through 100 kohm), ran the whole
+  2.7 ms through (27.7 min, 27,139 accepted points), and so did the same deck with only the comparator and int2 left
+  out (40 min); with only the comparator left out it stopped at 2597.69 us, 33 ns after a CLK edge, on vrefp. One run
+  each, so they show only that the comparator is not needed for a stop. Next: cut-down decks between that one and the
+  whole converter, run long enough to count stops, and phase edges that reach the solver as breakpoints. Open (W3).
 
 ## Control testbench and flow
 
