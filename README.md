@@ -107,19 +107,19 @@ offset_runtime, ci_runtime, model_runtime).
 - **Conversions that stop.** Eight of the nine conversions of the CI run stopped with ngspice's "timestep too small",
   at 0.15 to 2.68 ms, each within a few tens of ns of a clock edge. Stiff source nodes (the bench's input and clock, a
   comparator bench's strobe) and a metastable start were found and fixed, and the stops moved but did not end. Rerun
-  by hand (2026-12-21), a stopping deck stopped at the same point with every iteration limit and with the kit
-  capacitor's series resistor taken out; eleven other settings of the solver, the control's co-simulation and the
-  kit's passive models each moved the stops to other decks or times; decks without XSPICE, the control's recorded
-  outputs played as PWL sources, stopped too (ngspice naming most often VREFP, the first free node of its list); every
-  stop falls within 45 ns after a CLK edge, most as the next phase rises. The likely cause, read in ngspice 45 and not
-  shown: its Newton loop keeps the linear solver's pivot order from the first time point and reorders only when a
-  factorization reports a singular matrix, so after the matrix changes at a phase edge the solves can go inaccurate
-  and Newton fails at every step size; ngspice's sparse solver stopped too (doc/failures.md). Every conversion row
-  stays pending.
+  by hand (2026-12-21, the CI run's decks, int1 extracted), a stopping deck stopped at the same point with every
+  iteration limit and with the kit capacitor's series resistor taken out; every other setting tried of the solver, the
+  control's co-simulation and the kit's passive models moved the stops to other decks or times; decks without XSPICE,
+  the control's recorded outputs played as PWL sources, stopped too (ngspice naming most often VREFP, the first free
+  node of its list); every stop falls within 45 ns after a CLK edge, most as the next phase rises. The likely cause,
+  read in ngspice 45 and not shown: its Newton loop keeps the linear solver's pivot order from the first time point
+  and reorders only when a factorization reports a singular matrix, so after the matrix changes at a phase edge the
+  solves can go inaccurate and Newton fails at every step size; ngspice's sparse solver stopped too (doc/failures.md).
+  Every conversion row stays pending.
 - **Offset sample stop.** ss_cold sample 6 of the offset row stopped on VREFP as the DAC's rails switched, with the
-  references decoupled by 1 nF; the other 39 samples are within +-250 uV. Rerun by hand with KLU's pivot threshold
-  at 0.1 or with 10 aF on every node it ran through (-16.3 and -17.6 uV); neither setting was kept, since both move
-  the conversions' stops instead of removing them.
+  references decoupled by 1 nF; the other 39 samples are within +-250 uV. Rerun by hand (2026-12-21, the CI run's
+  deck, int1 extracted) with KLU's pivot threshold at 0.1 or with 10 aF on every node it ran through (-16.3 and -17.6
+  uV); neither setting was kept, since both move the conversions' stops instead of removing them.
 - **Q left its rail as STROBE fell** in three strobes of the ff_hot conversions of the CI run. Read on the waveforms:
   in the 2 ns step that follows the CLK edge ending the strobe, the comparator's `done` latch (two kit NAND gates)
   flipped with nothing driving it, the latch clock rose again and the StrongARM's restart reached the output latch.

@@ -129,54 +129,47 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   ns after CLK fell, 30 ns after PH1 had fallen and the start of PH2's rise (ph1_off opens PH2's gate), and no node
   had moved far in the steps before; the only node off the rails was the stack node inside the comparator's done_b
   gate, at -0.24 V since done last fell. Open (W3).
-- **The stops, read at the solver (2026-12-21, W3 still open).** The CI run's ss_cold +60 % deck (int1 extracted),
-  rerun by hand, stops at 146.526 us in 3.3 min of one core, every time. The same deck with `set ngdebug` names a NaN
-  node only at the operating point of t = 0, which gmin stepping then solves, and none at the stop; with the iteration
-  limit itl4 at 3 or 100, with pivtol 1e-8, and with the kit capacitor's 55 mohm series resistor taken out of
-  cap_cmim, it takes the same time points and stops at the same 146.526 us. Each of these moved the stop instead of
-  removing it: trapezoidal integration undamped (xmu 0.5: 244.18 us), gear-2 (175.80 us), xtrtol 1 (97.70 us), rshunt
-  1e12 (146.484 us), KLU's pivot threshold pivrel 0.1 (this deck past its stop, but the ss_cold +5 % deck to 410.20 us
-  and the ff_hot +60 % deck to 1064.47 us), 10 aF of cshunt on every node (this deck through, 12.2 ppm; the tt -70 %
-  deck to 78.14 us, ss_cold +5 % to 214.88 us), the control's output delay at 3 ns (302.78 us), the input bridge's
-  fall delay at 2 ns (371.14 us), and plain resistors in place of the rhigh of clkgen and the comparator (ss_cold +5 %
-  to 156.29 us). Two runs of this deck went through the whole conversion: 10 aF of cshunt (above), and the control's
-  output delay with the input bridge's fall delay at 2 ns (4.6 ppm, 0 wrong decisions, Q held); the control's outputs
-  played back from a file in place of the co-simulation ran this deck and the tt +5 % deck past their stops (to 150 us
-  and 0.93 ms). None was kept: each went through on one deck only, and cshunt on other decks and the neighbouring
-  delays above stopped. Each stop, the 18 of these runs and the 8 of the CI run, falls within 45 ns after a CLK edge:
-  two at the edge itself, the others 12 to 45 ns after it, where clkgen's slow edge crosses its inverter and the next
-  phase rises (PH2 closing the DAC's reference switches, or PH1 closing the sampling switches); about one stop in
-  every 0.1 to 2 ms of conversion, at every corner. Without XSPICE at all, the control's outputs as recorded in the tt
-  +5 % and ss_cold +60 % conversions up to their stops (held after their last change) driven as PWL sources with 2 ns
-  edges into the same kit buffers, seven decks were started and five stopped, each again within 45 ns after a CLK
-  edge: tt +5 % at 185.58 us, ss_cold +5 % at 537.15 us and ff_hot +5 % at 976.56 us with "trouble with node vrefp",
-  tt +60 % at 1171.89 us on xdut.addp, and ff_hot +60 % at 195.32 us on xdut.xbias.su_a (the stack node of the bias
-  start-up's long PMOS); the other two were ended by hand after about 20 min. So the co-simulation is not the cause
-  (with it, ngspice named no node), and no setting of the solver or of the kit's passive models tried here removes the
-  stops; they are tied to the step at a phase's rise. What the solver does there, read in ngspice 45's Newton loop and
-  its KLU interface: the loop raises any iteration limit below 100 to 100 (so itl4 changed nothing, and the 1,212
-  iterations of the stopping point are twelve attempts of 101 iterations each, from 9.4 ns down to 2e-18 s), and KLU
-  refactors each Newton matrix with the pivots of its last full factorization, taken at the first time point, asking
-  for new pivots only when a pivot is exactly zero. At 2e-18 s every node is held by its capacitance, and Newton with
-  exact solves converges in a few iterations; 101 iterations without convergence there, and a trouble node that is the
-  first free node of the list (vrefp comes after vdd and vrefp_source) or a floating one (addp, the start-up's stack
-  node), point to linear solves that the stale pivots have made inaccurate after the matrix changed. That is the
-  likely cause; it is read, not shown, since ngspice offers no setting that refreshes the pivots, and none of the
-  settings above does. In both traced stops (ss_cold +60 % with XSPICE, tt +5 % without) the last accepted step, 9.4
-  and 4.9 ns long, ended as clkgen's ph1_off began to rise from its slow edge, an edge the circuit makes itself and so
-  without a breakpoint: the solver enters the rising phase's switching with a long step, and the attempts that follow
-  fail at every size. ngspice's own sparse solver, which prefers diagonal pivots, ran the tt +5 % deck without XSPICE
-  past KLU's stop at 185.58 us to 400 us (3.43 uA of supply); with XSPICE its operating point fails, as before, and
-  with `uic` from zero its first time point. Started instead from KLU's solution at 1 ns (`wrnodev`, then `uic`), it
-  stopped three of eight CI decks within their first millisecond: ff_hot +60 % at 97.66 us on xdut.xbias.vn, ss_cold
-  -70 % at 517.62 us on vrefp, ss_cold +5 % at 556.68 us (the other five were ended at about 15 min). So the sparse
-  solver is no cure either; ngspice's Newton loop reorders it too only at the first time point or when its
-  factorization reports a singular matrix. A first cut-down deck, the tt +5 % deck without XSPICE with the comparator,
-  int2 and int1 left out (their loads and bias sinks kept, their nodes held at VCM through 100 kohm), ran the whole
-  2.7 ms through (27.7 min, 27,139 accepted points), and so did the same deck with only the comparator and int2 left
-  out (40 min); with only the comparator left out it stopped at 2597.69 us, 33 ns after a CLK edge, on vrefp. One run
-  each, so they show only that the comparator is not needed for a stop. Next: cut-down decks between that one and the
-  whole converter, run long enough to count stops, and phase edges that reach the solver as breakpoints. Open (W3).
+- **The stops, read at the solver (2026-12-21, W3 still open).** Every run below is a deck of the CI run of 2026-12-21
+  02:32 (int1 extracted, the other blocks schematics), rerun by hand. The ss_cold +60 % deck stops at 146.526 us in
+  3.3 min of one core, every time, and served as the test case.
+  - Ruled out: a NaN (`set ngdebug` names one only at the t = 0 operating point, which gmin stepping solves, none at
+    the stop); the iteration limit (itl4 3 or 100 give the same time points: ngspice 45's Newton loop raises any limit
+    below 100 to 100, so the stop's 1,212 iterations are twelve attempts of 101, from 9.4 ns down to 2e-18 s); pivtol
+    1e-8; the kit capacitor's 55 mohm series resistor (taken out of cap_cmim: same stop).
+  - Moved, not removed: trapezoidal xmu 0.5 (244.18 us), gear-2 (175.80 us), xtrtol 1 (97.70 us), rshunt 1e12 (146.484
+    us), pivrel 0.1 (this deck past its stop; ss_cold +5 % to 410.20 us, ff_hot +60 % to 1064.47 us), 10 aF of cshunt
+    on every node (this deck through, 12.2 ppm; tt -70 % to 78.14 us, ss_cold +5 % to 214.88 us), the control's output
+    delay at 3 ns (302.78 us), the input bridge's fall delay at 2 ns (371.14 us), plain resistors for the rhigh of
+    clkgen and the comparator (ss_cold +5 % to 156.29 us). The control's output delay with the bridge's fall delay at
+    2 ns ran this deck through (4.6 ppm, 0 wrong decisions, Q held). None was kept: each went through on one deck
+    only, and neighbouring settings or other decks stopped.
+  - Not the co-simulation: with the control's outputs as recorded in the tt +5 % and ss_cold +60 % conversions (held
+    after their last change) driven as PWL sources with 2 ns edges, no XSPICE at all, five of seven decks stopped: tt
+    +5 % at 185.58 us, ss_cold +5 % at 537.15 us and ff_hot +5 % at 976.56 us with "trouble with node vrefp", tt +60 %
+    at 1171.89 us on xdut.addp, ff_hot +60 % at 195.32 us on xdut.xbias.su_a; the other two were ended by hand after
+    about 20 min. With the co-simulation ngspice names no node; played back from a file through the bridges, two decks
+    ran past their stops (to 150 us and 0.93 ms).
+  - Not the linear solver alone: ngspice's sparse solver ran the tt +5 % deck without XSPICE past KLU's stop to 400
+    us, but with XSPICE its operating point fails, with `uic` from zero its first time point, and started from KLU's
+    solution at 1 ns (`wrnodev`, then `uic`) it stopped three of eight CI decks within 0.56 ms (ff_hot +60 % at 97.66
+    us on xdut.xbias.vn, ss_cold -70 % at 517.62 us on vrefp, ss_cold +5 % at 556.68 us).
+  - Where: each stop, today's and the CI run's, falls within 45 ns after a CLK edge, most where clkgen's slow edge
+    crosses its inverter and the next phase rises (PH2 closing the DAC's reference switches, or PH1 the sampling
+    switches); about one stop in every 0.1 to 2 ms of conversion, at every corner. In both traced stops (ss_cold +60 %
+    with XSPICE, tt +5 % without) the last accepted step, 9.4 and 4.9 ns long, ended as ph1_off began to rise, an edge
+    the circuit makes itself and so without a breakpoint, and the attempts that follow fail at every size.
+  - Likely cause, read in ngspice 45's Newton loop and KLU interface, not shown: the loop keeps the solver's pivot
+    order from the first time point and reorders only when a factorization reports a singular matrix (for KLU an
+    exactly zero pivot), for the sparse solver as for KLU. At 2e-18 s every node is held by its capacitance and Newton
+    with exact solves converges in a few iterations; 101 iterations without convergence there, and a named node that
+    is the first free node of the list (vrefp comes after vdd and vrefp_source) or a floating one, point to solves
+    made inaccurate by stale pivots after the matrix changed. ngspice offers no setting that refreshes the pivots.
+  - Cut-down decks (tt +5 %, no XSPICE, left-out blocks replaced by their loads and bias sinks, their nodes held at
+    VCM through 100 kohm): clkgen, DAC and bias alone ran the whole 2.7 ms through (27.7 min), and so did the deck
+    without the comparator and int2 (40 min); without only the comparator it stopped at 2597.69 us, 33 ns after a CLK
+    edge, on vrefp. One run each: the comparator is not needed for a stop.
+  - Next: cut-down decks between those, run long enough to count stops, and phase edges that reach the solver as
+    breakpoints. Open (W3).
 
 ## Control testbench and flow
 

@@ -25,7 +25,7 @@ extraction and the other blocks from their schematics.
 | S3 input common mode | Open | The common-mode loop was sized for 0.6 V +- 25 mV, and no bench runs another input common mode yet; a wider range needs larger capacitors or cancellation at the input. Listed in `signoff/pending`. |
 | W1 decisions made by the solver | Fixed in the circuit; the row waits for conversions that run through | The comparator is self-timed: it resets about 10 ns after its first latch node falls, so it is no longer bistable at the PH1 edge, and its NOR output latch carries 200 fF a side, three times the charge that one solver step may get wrong unseen (doc/failures.md: decisions flipped while the strobe was high, Q flipped in one step; the done latch still flipped at 200 fF, W2). conv prints wrong_decisions, held at 0 by the own row conv_decisions. CI run 02:32: 0 wrong decisions in all 752 strobes of the nine conversions up to their stops; the row is pending because eight conversions stopped. Decks of 12.6 cycles at tt (2026-12-20): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions; `make conv-tight` (a whole conversion both ways) was not run. |
 | W2 Q not held through the reset | Open | The comparator's latch resets long before the PH1 edge and the NOR latch holds Q (200 fF a side). In the CI run 02:32 Q left its rail in 3 strobes of the stopped ff_hot conversions, as STROBE fell: the comparator's done latch flipped in one solver step after the CLK edge and restarted the latch; 200 fF on done and done_b did not stop it (doc/failures.md). Pending (conv_q_hold). |
-| W3 conversions stop | Open | Found and fixed: gear-2 losing its step at clock edges and trapezoidal ringing (damped trapezoidal steps, 1 ns clock edges), stiff source nodes (the input pins' pad capacitance, the clock's source, the comparator bench's strobe wire), the comparator's latches starting in their metastable middle (`.ic`). In the CI run 02:32 eight of nine conversions still stopped, each within tens of ns of a clock edge, with no trouble node named (doc/failures.md). Rerun by hand on 2026-12-21: no NaN at the stop, the same stop at every iteration limit and without the kit capacitor's series resistor, and eleven settings of the solver, the control's co-simulation and the kit's passive models each moved the stops without removing them; decks without XSPICE stopped too (ngspice naming most often VREFP, the first free node of its list); every stop falls within 45 ns after a CLK edge, most as the next phase rises. Likely cause, read in ngspice 45 and not shown: its Newton loop keeps the solver's pivot order from the first time point and reorders only on a singular factorization; the sparse solver stopped too (doc/failures.md, the stops read at the solver). Pending. |
+| W3 conversions stop | Open | Found and fixed: gear-2 losing its step at clock edges and trapezoidal ringing (damped trapezoidal steps, 1 ns clock edges), stiff source nodes (the input pins' pad capacitance, the clock's source, the comparator bench's strobe wire), the comparator's latches starting in their metastable middle (`.ic`). In the CI run 02:32 eight of nine conversions still stopped, each within tens of ns of a clock edge, with no trouble node named (doc/failures.md). Rerun by hand on 2026-12-21: no NaN at the stop, the same stop at every iteration limit and without the kit capacitor's series resistor, and every setting tried of the solver, the control's co-simulation and the kit's passive models moved the stops without removing them; decks without XSPICE stopped too (ngspice naming most often VREFP, the first free node of its list); every stop falls within 45 ns after a CLK edge, most as the next phase rises. Likely cause, read in ngspice 45 and not shown: its Newton loop keeps the solver's pivot order from the first time point and reorders only on a singular factorization; the sparse solver stopped too (doc/failures.md, the stops read at the solver). Pending. |
 | W4 run time | Missed; recorded | conv prints accepted and rejected points, Newton iterations, sim_minutes and cpu_minutes. CI run 02:32: the conversion that ran through took 204,709 Newton iterations and 47 min of one core, against 10; the whole CI 68 min and 445 core-minutes. Pending conv_runtime and ci_runtime. |
 | W5 offset | Open: one sample stops | int1's halves are drawn alike (the cause of the extraction's offset, traced by balancing its wiring capacitors: doc/failures.md). CI run 02:32: 39 of 40 samples within +-250 uV (-177.2 .. 166.7 uV at ss_cold, -201.0 .. 191.4 uV at ff_hot); ss_cold sample 6 stopped on VREFP. int1's share 46.0 / 72.5 uV sigma (ss_cold / ff_hot, `make offset-listing`, 2026-12-21, doc/offset_listing.md) against its 20 uV budget. Pending (offset, int1_offset_budget). |
 | W6 main job fails | Open with W3 | `make conv` runs the +5 % point at tt through the same deck; see W3. |
