@@ -14,7 +14,7 @@ VIN_FRAC ?= 0.05
 # nine conversions run side by side with the block benches: 10 runs share the 8 cores
 JOBS ?= 10
 
-.PHONY: all setup gmid rtl tb model logic-bench logic-flow layout layout-picture lint test conv conv-ends conv-tight icm-range offset-listing crossed datasheet-data datasheet-plots check signoff clean
+.PHONY: all setup gmid rtl tb model logic-bench logic-flow layout layout-picture lint test conv conv-ends conv-tight conv-restarts icm-range offset-listing crossed datasheet-data datasheet-plots check signoff clean
 
 all: gmid rtl tb model layout
 
@@ -86,12 +86,22 @@ conv: setup rtl layout
 conv-ends: setup rtl layout
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=-0.9875,0.9875 -j 2 --out build/signoff/conv-ends
 
-# RECORD OUTSIDE CI: ONE CONVERSION AT THE CI DECK'S STEP CONTROL AND AT A TIGHTER ONE, WHICH MUST AGREE
+# RECORD OUTSIDE CI: ONE CONVERSION AT THE CI DECK'S STEP CONTROL AND AT A TIGHTER ONE, JUDGED AGAINST EACH OTHER
 conv-tight: setup rtl layout
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-ci & \
-	CONV_TOLERANCE=tight $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-tight & \
-	wait
-	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight
+	ci=$$!; CONV_TOLERANCE=tight $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) \
+		--out build/signoff/conv-tight & \
+	tight=$$!; status=0; wait $$ci || status=1; wait $$tight || status=1; \
+	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight || status=1; exit $$status
+
+# RECORD OUTSIDE CI: THE CHAIN JUDGED AGAINST ONE UNBROKEN RUN, AT FF_HOT -70 %, WITH A RESTART AT EVERY CHECKPOINT
+conv-restarts: setup rtl layout
+	CONV_SEGMENT=1000 $(SIGNOFF) sim signoff/mocza.toml conv --corner ff_hot --at vin_frac=-0.7 \
+		--out build/signoff/conv-whole & \
+	whole=$$!; CONV_SEGMENT=1 $(SIGNOFF) sim signoff/mocza.toml conv --corner ff_hot --at vin_frac=-0.7 \
+		--out build/signoff/conv-restarts & \
+	restarts=$$!; status=0; wait $$whole || status=1; wait $$restarts || status=1; \
+	$(PYTHON) benches/same_record.py build/signoff/conv-whole build/signoff/conv-restarts || status=1; exit $$status
 
 # RECORD OUTSIDE CI: THE SECOND REVIEW'S S3, ONE CONVERSION AT TT WITH THE INPUT COMMON MODE AT 0.54 V AND AT 0.66 V
 icm-range: setup rtl layout

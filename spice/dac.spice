@@ -81,135 +81,73 @@ Xhalf_p SUMP VREFP VREFN hs_b hi_b ph1_buf ph1_b ph2e_buf ph2e_b VDD VSS dac_hal
 Xhalf_n SUMN VREFP VREFN hs_buf hi_buf ph1_buf ph1_b ph2e_buf ph2e_b VDD VSS dac_half
 
 * SELECT INPUTS
-* one inverter a bit drives the P half (low selects VREFP), a second one gives the N half its copy
+* one inverter a bit drives the P half (low selects VREFP); the N half takes the control's own line, whose output
+* cell drives the two 0.3 um gates of one unit beside this inverter. A second inverter a bit for the N half took
+* 12 % of the device evaluation time of a conversion and moved the adder inputs at the strobes by under 5 uV.
 Xbuf_sel63_b sel63_b SEL63 VDD VSS sg13g2_inv_1
-Xbuf_sel63 sel63_buf sel63_b VDD VSS sg13g2_inv_1
 Xbuf_sel62_b sel62_b SEL62 VDD VSS sg13g2_inv_1
-Xbuf_sel62 sel62_buf sel62_b VDD VSS sg13g2_inv_1
 Xbuf_sel61_b sel61_b SEL61 VDD VSS sg13g2_inv_1
-Xbuf_sel61 sel61_buf sel61_b VDD VSS sg13g2_inv_1
 Xbuf_sel60_b sel60_b SEL60 VDD VSS sg13g2_inv_1
-Xbuf_sel60 sel60_buf sel60_b VDD VSS sg13g2_inv_1
 Xbuf_sel59_b sel59_b SEL59 VDD VSS sg13g2_inv_1
-Xbuf_sel59 sel59_buf sel59_b VDD VSS sg13g2_inv_1
 Xbuf_sel58_b sel58_b SEL58 VDD VSS sg13g2_inv_1
-Xbuf_sel58 sel58_buf sel58_b VDD VSS sg13g2_inv_1
 Xbuf_sel57_b sel57_b SEL57 VDD VSS sg13g2_inv_1
-Xbuf_sel57 sel57_buf sel57_b VDD VSS sg13g2_inv_1
 Xbuf_sel56_b sel56_b SEL56 VDD VSS sg13g2_inv_1
-Xbuf_sel56 sel56_buf sel56_b VDD VSS sg13g2_inv_1
 Xbuf_sel55_b sel55_b SEL55 VDD VSS sg13g2_inv_1
-Xbuf_sel55 sel55_buf sel55_b VDD VSS sg13g2_inv_1
 Xbuf_sel54_b sel54_b SEL54 VDD VSS sg13g2_inv_1
-Xbuf_sel54 sel54_buf sel54_b VDD VSS sg13g2_inv_1
 Xbuf_sel53_b sel53_b SEL53 VDD VSS sg13g2_inv_1
-Xbuf_sel53 sel53_buf sel53_b VDD VSS sg13g2_inv_1
 Xbuf_sel52_b sel52_b SEL52 VDD VSS sg13g2_inv_1
-Xbuf_sel52 sel52_buf sel52_b VDD VSS sg13g2_inv_1
 Xbuf_sel51_b sel51_b SEL51 VDD VSS sg13g2_inv_1
-Xbuf_sel51 sel51_buf sel51_b VDD VSS sg13g2_inv_1
 Xbuf_sel50_b sel50_b SEL50 VDD VSS sg13g2_inv_1
-Xbuf_sel50 sel50_buf sel50_b VDD VSS sg13g2_inv_1
 Xbuf_sel49_b sel49_b SEL49 VDD VSS sg13g2_inv_1
-Xbuf_sel49 sel49_buf sel49_b VDD VSS sg13g2_inv_1
 Xbuf_sel48_b sel48_b SEL48 VDD VSS sg13g2_inv_1
-Xbuf_sel48 sel48_buf sel48_b VDD VSS sg13g2_inv_1
 Xbuf_sel47_b sel47_b SEL47 VDD VSS sg13g2_inv_1
-Xbuf_sel47 sel47_buf sel47_b VDD VSS sg13g2_inv_1
 Xbuf_sel46_b sel46_b SEL46 VDD VSS sg13g2_inv_1
-Xbuf_sel46 sel46_buf sel46_b VDD VSS sg13g2_inv_1
 Xbuf_sel45_b sel45_b SEL45 VDD VSS sg13g2_inv_1
-Xbuf_sel45 sel45_buf sel45_b VDD VSS sg13g2_inv_1
 Xbuf_sel44_b sel44_b SEL44 VDD VSS sg13g2_inv_1
-Xbuf_sel44 sel44_buf sel44_b VDD VSS sg13g2_inv_1
 Xbuf_sel43_b sel43_b SEL43 VDD VSS sg13g2_inv_1
-Xbuf_sel43 sel43_buf sel43_b VDD VSS sg13g2_inv_1
 Xbuf_sel42_b sel42_b SEL42 VDD VSS sg13g2_inv_1
-Xbuf_sel42 sel42_buf sel42_b VDD VSS sg13g2_inv_1
 Xbuf_sel41_b sel41_b SEL41 VDD VSS sg13g2_inv_1
-Xbuf_sel41 sel41_buf sel41_b VDD VSS sg13g2_inv_1
 Xbuf_sel40_b sel40_b SEL40 VDD VSS sg13g2_inv_1
-Xbuf_sel40 sel40_buf sel40_b VDD VSS sg13g2_inv_1
 Xbuf_sel39_b sel39_b SEL39 VDD VSS sg13g2_inv_1
-Xbuf_sel39 sel39_buf sel39_b VDD VSS sg13g2_inv_1
 Xbuf_sel38_b sel38_b SEL38 VDD VSS sg13g2_inv_1
-Xbuf_sel38 sel38_buf sel38_b VDD VSS sg13g2_inv_1
 Xbuf_sel37_b sel37_b SEL37 VDD VSS sg13g2_inv_1
-Xbuf_sel37 sel37_buf sel37_b VDD VSS sg13g2_inv_1
 Xbuf_sel36_b sel36_b SEL36 VDD VSS sg13g2_inv_1
-Xbuf_sel36 sel36_buf sel36_b VDD VSS sg13g2_inv_1
 Xbuf_sel35_b sel35_b SEL35 VDD VSS sg13g2_inv_1
-Xbuf_sel35 sel35_buf sel35_b VDD VSS sg13g2_inv_1
 Xbuf_sel34_b sel34_b SEL34 VDD VSS sg13g2_inv_1
-Xbuf_sel34 sel34_buf sel34_b VDD VSS sg13g2_inv_1
 Xbuf_sel33_b sel33_b SEL33 VDD VSS sg13g2_inv_1
-Xbuf_sel33 sel33_buf sel33_b VDD VSS sg13g2_inv_1
 Xbuf_sel32_b sel32_b SEL32 VDD VSS sg13g2_inv_1
-Xbuf_sel32 sel32_buf sel32_b VDD VSS sg13g2_inv_1
 Xbuf_sel31_b sel31_b SEL31 VDD VSS sg13g2_inv_1
-Xbuf_sel31 sel31_buf sel31_b VDD VSS sg13g2_inv_1
 Xbuf_sel30_b sel30_b SEL30 VDD VSS sg13g2_inv_1
-Xbuf_sel30 sel30_buf sel30_b VDD VSS sg13g2_inv_1
 Xbuf_sel29_b sel29_b SEL29 VDD VSS sg13g2_inv_1
-Xbuf_sel29 sel29_buf sel29_b VDD VSS sg13g2_inv_1
 Xbuf_sel28_b sel28_b SEL28 VDD VSS sg13g2_inv_1
-Xbuf_sel28 sel28_buf sel28_b VDD VSS sg13g2_inv_1
 Xbuf_sel27_b sel27_b SEL27 VDD VSS sg13g2_inv_1
-Xbuf_sel27 sel27_buf sel27_b VDD VSS sg13g2_inv_1
 Xbuf_sel26_b sel26_b SEL26 VDD VSS sg13g2_inv_1
-Xbuf_sel26 sel26_buf sel26_b VDD VSS sg13g2_inv_1
 Xbuf_sel25_b sel25_b SEL25 VDD VSS sg13g2_inv_1
-Xbuf_sel25 sel25_buf sel25_b VDD VSS sg13g2_inv_1
 Xbuf_sel24_b sel24_b SEL24 VDD VSS sg13g2_inv_1
-Xbuf_sel24 sel24_buf sel24_b VDD VSS sg13g2_inv_1
 Xbuf_sel23_b sel23_b SEL23 VDD VSS sg13g2_inv_1
-Xbuf_sel23 sel23_buf sel23_b VDD VSS sg13g2_inv_1
 Xbuf_sel22_b sel22_b SEL22 VDD VSS sg13g2_inv_1
-Xbuf_sel22 sel22_buf sel22_b VDD VSS sg13g2_inv_1
 Xbuf_sel21_b sel21_b SEL21 VDD VSS sg13g2_inv_1
-Xbuf_sel21 sel21_buf sel21_b VDD VSS sg13g2_inv_1
 Xbuf_sel20_b sel20_b SEL20 VDD VSS sg13g2_inv_1
-Xbuf_sel20 sel20_buf sel20_b VDD VSS sg13g2_inv_1
 Xbuf_sel19_b sel19_b SEL19 VDD VSS sg13g2_inv_1
-Xbuf_sel19 sel19_buf sel19_b VDD VSS sg13g2_inv_1
 Xbuf_sel18_b sel18_b SEL18 VDD VSS sg13g2_inv_1
-Xbuf_sel18 sel18_buf sel18_b VDD VSS sg13g2_inv_1
 Xbuf_sel17_b sel17_b SEL17 VDD VSS sg13g2_inv_1
-Xbuf_sel17 sel17_buf sel17_b VDD VSS sg13g2_inv_1
 Xbuf_sel16_b sel16_b SEL16 VDD VSS sg13g2_inv_1
-Xbuf_sel16 sel16_buf sel16_b VDD VSS sg13g2_inv_1
 Xbuf_sel15_b sel15_b SEL15 VDD VSS sg13g2_inv_1
-Xbuf_sel15 sel15_buf sel15_b VDD VSS sg13g2_inv_1
 Xbuf_sel14_b sel14_b SEL14 VDD VSS sg13g2_inv_1
-Xbuf_sel14 sel14_buf sel14_b VDD VSS sg13g2_inv_1
 Xbuf_sel13_b sel13_b SEL13 VDD VSS sg13g2_inv_1
-Xbuf_sel13 sel13_buf sel13_b VDD VSS sg13g2_inv_1
 Xbuf_sel12_b sel12_b SEL12 VDD VSS sg13g2_inv_1
-Xbuf_sel12 sel12_buf sel12_b VDD VSS sg13g2_inv_1
 Xbuf_sel11_b sel11_b SEL11 VDD VSS sg13g2_inv_1
-Xbuf_sel11 sel11_buf sel11_b VDD VSS sg13g2_inv_1
 Xbuf_sel10_b sel10_b SEL10 VDD VSS sg13g2_inv_1
-Xbuf_sel10 sel10_buf sel10_b VDD VSS sg13g2_inv_1
 Xbuf_sel9_b sel9_b SEL9 VDD VSS sg13g2_inv_1
-Xbuf_sel9 sel9_buf sel9_b VDD VSS sg13g2_inv_1
 Xbuf_sel8_b sel8_b SEL8 VDD VSS sg13g2_inv_1
-Xbuf_sel8 sel8_buf sel8_b VDD VSS sg13g2_inv_1
 Xbuf_sel7_b sel7_b SEL7 VDD VSS sg13g2_inv_1
-Xbuf_sel7 sel7_buf sel7_b VDD VSS sg13g2_inv_1
 Xbuf_sel6_b sel6_b SEL6 VDD VSS sg13g2_inv_1
-Xbuf_sel6 sel6_buf sel6_b VDD VSS sg13g2_inv_1
 Xbuf_sel5_b sel5_b SEL5 VDD VSS sg13g2_inv_1
-Xbuf_sel5 sel5_buf sel5_b VDD VSS sg13g2_inv_1
 Xbuf_sel4_b sel4_b SEL4 VDD VSS sg13g2_inv_1
-Xbuf_sel4 sel4_buf sel4_b VDD VSS sg13g2_inv_1
 Xbuf_sel3_b sel3_b SEL3 VDD VSS sg13g2_inv_1
-Xbuf_sel3 sel3_buf sel3_b VDD VSS sg13g2_inv_1
 Xbuf_sel2_b sel2_b SEL2 VDD VSS sg13g2_inv_1
-Xbuf_sel2 sel2_buf sel2_b VDD VSS sg13g2_inv_1
 Xbuf_sel1_b sel1_b SEL1 VDD VSS sg13g2_inv_1
-Xbuf_sel1 sel1_buf sel1_b VDD VSS sg13g2_inv_1
 Xbuf_sel0_b sel0_b SEL0 VDD VSS sg13g2_inv_1
-Xbuf_sel0 sel0_buf sel0_b VDD VSS sg13g2_inv_1
 
 * P HALF UNITS
 Xunit_p63 SUMP vin_p rail_high_p rail_low_p sel63_b ph1_buf ph1_b VDD VSS dac_unit
@@ -278,70 +216,70 @@ Xunit_p1 SUMP vin_p rail_high_p rail_low_p sel1_b ph1_buf ph1_b VDD VSS dac_unit
 Xunit_p0 SUMP vin_p rail_high_p rail_low_p sel0_b ph1_buf ph1_b VDD VSS dac_unit
 
 * N HALF UNITS
-Xunit_n63 SUMN vin_n rail_high_n rail_low_n sel63_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n62 SUMN vin_n rail_high_n rail_low_n sel62_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n61 SUMN vin_n rail_high_n rail_low_n sel61_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n60 SUMN vin_n rail_high_n rail_low_n sel60_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n59 SUMN vin_n rail_high_n rail_low_n sel59_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n58 SUMN vin_n rail_high_n rail_low_n sel58_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n57 SUMN vin_n rail_high_n rail_low_n sel57_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n56 SUMN vin_n rail_high_n rail_low_n sel56_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n55 SUMN vin_n rail_high_n rail_low_n sel55_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n54 SUMN vin_n rail_high_n rail_low_n sel54_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n53 SUMN vin_n rail_high_n rail_low_n sel53_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n52 SUMN vin_n rail_high_n rail_low_n sel52_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n51 SUMN vin_n rail_high_n rail_low_n sel51_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n50 SUMN vin_n rail_high_n rail_low_n sel50_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n49 SUMN vin_n rail_high_n rail_low_n sel49_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n48 SUMN vin_n rail_high_n rail_low_n sel48_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n47 SUMN vin_n rail_high_n rail_low_n sel47_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n46 SUMN vin_n rail_high_n rail_low_n sel46_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n45 SUMN vin_n rail_high_n rail_low_n sel45_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n44 SUMN vin_n rail_high_n rail_low_n sel44_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n43 SUMN vin_n rail_high_n rail_low_n sel43_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n42 SUMN vin_n rail_high_n rail_low_n sel42_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n41 SUMN vin_n rail_high_n rail_low_n sel41_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n40 SUMN vin_n rail_high_n rail_low_n sel40_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n39 SUMN vin_n rail_high_n rail_low_n sel39_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n38 SUMN vin_n rail_high_n rail_low_n sel38_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n37 SUMN vin_n rail_high_n rail_low_n sel37_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n36 SUMN vin_n rail_high_n rail_low_n sel36_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n35 SUMN vin_n rail_high_n rail_low_n sel35_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n34 SUMN vin_n rail_high_n rail_low_n sel34_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n33 SUMN vin_n rail_high_n rail_low_n sel33_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n32 SUMN vin_n rail_high_n rail_low_n sel32_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n31 SUMN vin_n rail_high_n rail_low_n sel31_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n30 SUMN vin_n rail_high_n rail_low_n sel30_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n29 SUMN vin_n rail_high_n rail_low_n sel29_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n28 SUMN vin_n rail_high_n rail_low_n sel28_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n27 SUMN vin_n rail_high_n rail_low_n sel27_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n26 SUMN vin_n rail_high_n rail_low_n sel26_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n25 SUMN vin_n rail_high_n rail_low_n sel25_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n24 SUMN vin_n rail_high_n rail_low_n sel24_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n23 SUMN vin_n rail_high_n rail_low_n sel23_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n22 SUMN vin_n rail_high_n rail_low_n sel22_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n21 SUMN vin_n rail_high_n rail_low_n sel21_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n20 SUMN vin_n rail_high_n rail_low_n sel20_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n19 SUMN vin_n rail_high_n rail_low_n sel19_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n18 SUMN vin_n rail_high_n rail_low_n sel18_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n17 SUMN vin_n rail_high_n rail_low_n sel17_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n16 SUMN vin_n rail_high_n rail_low_n sel16_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n15 SUMN vin_n rail_high_n rail_low_n sel15_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n14 SUMN vin_n rail_high_n rail_low_n sel14_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n13 SUMN vin_n rail_high_n rail_low_n sel13_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n12 SUMN vin_n rail_high_n rail_low_n sel12_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n11 SUMN vin_n rail_high_n rail_low_n sel11_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n10 SUMN vin_n rail_high_n rail_low_n sel10_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n9 SUMN vin_n rail_high_n rail_low_n sel9_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n8 SUMN vin_n rail_high_n rail_low_n sel8_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n7 SUMN vin_n rail_high_n rail_low_n sel7_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n6 SUMN vin_n rail_high_n rail_low_n sel6_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n5 SUMN vin_n rail_high_n rail_low_n sel5_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n4 SUMN vin_n rail_high_n rail_low_n sel4_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n3 SUMN vin_n rail_high_n rail_low_n sel3_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n2 SUMN vin_n rail_high_n rail_low_n sel2_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n1 SUMN vin_n rail_high_n rail_low_n sel1_buf ph1_buf ph1_b VDD VSS dac_unit
-Xunit_n0 SUMN vin_n rail_high_n rail_low_n sel0_buf ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n63 SUMN vin_n rail_high_n rail_low_n SEL63 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n62 SUMN vin_n rail_high_n rail_low_n SEL62 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n61 SUMN vin_n rail_high_n rail_low_n SEL61 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n60 SUMN vin_n rail_high_n rail_low_n SEL60 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n59 SUMN vin_n rail_high_n rail_low_n SEL59 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n58 SUMN vin_n rail_high_n rail_low_n SEL58 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n57 SUMN vin_n rail_high_n rail_low_n SEL57 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n56 SUMN vin_n rail_high_n rail_low_n SEL56 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n55 SUMN vin_n rail_high_n rail_low_n SEL55 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n54 SUMN vin_n rail_high_n rail_low_n SEL54 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n53 SUMN vin_n rail_high_n rail_low_n SEL53 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n52 SUMN vin_n rail_high_n rail_low_n SEL52 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n51 SUMN vin_n rail_high_n rail_low_n SEL51 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n50 SUMN vin_n rail_high_n rail_low_n SEL50 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n49 SUMN vin_n rail_high_n rail_low_n SEL49 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n48 SUMN vin_n rail_high_n rail_low_n SEL48 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n47 SUMN vin_n rail_high_n rail_low_n SEL47 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n46 SUMN vin_n rail_high_n rail_low_n SEL46 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n45 SUMN vin_n rail_high_n rail_low_n SEL45 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n44 SUMN vin_n rail_high_n rail_low_n SEL44 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n43 SUMN vin_n rail_high_n rail_low_n SEL43 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n42 SUMN vin_n rail_high_n rail_low_n SEL42 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n41 SUMN vin_n rail_high_n rail_low_n SEL41 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n40 SUMN vin_n rail_high_n rail_low_n SEL40 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n39 SUMN vin_n rail_high_n rail_low_n SEL39 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n38 SUMN vin_n rail_high_n rail_low_n SEL38 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n37 SUMN vin_n rail_high_n rail_low_n SEL37 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n36 SUMN vin_n rail_high_n rail_low_n SEL36 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n35 SUMN vin_n rail_high_n rail_low_n SEL35 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n34 SUMN vin_n rail_high_n rail_low_n SEL34 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n33 SUMN vin_n rail_high_n rail_low_n SEL33 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n32 SUMN vin_n rail_high_n rail_low_n SEL32 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n31 SUMN vin_n rail_high_n rail_low_n SEL31 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n30 SUMN vin_n rail_high_n rail_low_n SEL30 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n29 SUMN vin_n rail_high_n rail_low_n SEL29 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n28 SUMN vin_n rail_high_n rail_low_n SEL28 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n27 SUMN vin_n rail_high_n rail_low_n SEL27 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n26 SUMN vin_n rail_high_n rail_low_n SEL26 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n25 SUMN vin_n rail_high_n rail_low_n SEL25 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n24 SUMN vin_n rail_high_n rail_low_n SEL24 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n23 SUMN vin_n rail_high_n rail_low_n SEL23 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n22 SUMN vin_n rail_high_n rail_low_n SEL22 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n21 SUMN vin_n rail_high_n rail_low_n SEL21 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n20 SUMN vin_n rail_high_n rail_low_n SEL20 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n19 SUMN vin_n rail_high_n rail_low_n SEL19 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n18 SUMN vin_n rail_high_n rail_low_n SEL18 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n17 SUMN vin_n rail_high_n rail_low_n SEL17 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n16 SUMN vin_n rail_high_n rail_low_n SEL16 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n15 SUMN vin_n rail_high_n rail_low_n SEL15 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n14 SUMN vin_n rail_high_n rail_low_n SEL14 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n13 SUMN vin_n rail_high_n rail_low_n SEL13 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n12 SUMN vin_n rail_high_n rail_low_n SEL12 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n11 SUMN vin_n rail_high_n rail_low_n SEL11 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n10 SUMN vin_n rail_high_n rail_low_n SEL10 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n9 SUMN vin_n rail_high_n rail_low_n SEL9 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n8 SUMN vin_n rail_high_n rail_low_n SEL8 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n7 SUMN vin_n rail_high_n rail_low_n SEL7 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n6 SUMN vin_n rail_high_n rail_low_n SEL6 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n5 SUMN vin_n rail_high_n rail_low_n SEL5 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n4 SUMN vin_n rail_high_n rail_low_n SEL4 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n3 SUMN vin_n rail_high_n rail_low_n SEL3 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n2 SUMN vin_n rail_high_n rail_low_n SEL2 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n1 SUMN vin_n rail_high_n rail_low_n SEL1 ph1_buf ph1_b VDD VSS dac_unit
+Xunit_n0 SUMN vin_n rail_high_n rail_low_n SEL0 ph1_buf ph1_b VDD VSS dac_unit
 
 * ADDER P
 * PH1 puts both bottoms and ADDP at VCM; PH2 takes the bottoms to INT1P and INT2P while ADDP floats
