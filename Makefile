@@ -89,7 +89,7 @@ conv-ends: setup rtl layout
 # RECORD OUTSIDE CI: ONE CONVERSION AT THE CI DECK'S STEP CONTROL AND AT A TIGHTER ONE, JUDGED AGAINST EACH OTHER
 conv-tight: setup rtl layout
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) --out build/signoff/conv-ci & \
-	ci=$$!; CONV_TOLERANCE=tight $(SIGNOFF) sim signoff/mocza.toml conv --corner tt --at vin_frac=$(VIN_FRAC) \
+	ci=$$!; $(SIGNOFF) sim signoff/records/mocza_records.toml conv_tight --corner tt --at vin_frac=$(VIN_FRAC) \
 		--out build/signoff/conv-tight & \
 	tight=$$!; status=0; wait $$ci || status=1; wait $$tight || status=1; \
 	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight || status=1; exit $$status
@@ -98,8 +98,8 @@ conv-tight: setup rtl layout
 conv-restarts: setup rtl layout
 	CONV_SEGMENT=1000 $(SIGNOFF) sim signoff/mocza.toml conv --corner ff_hot --at vin_frac=-0.7 \
 		--out build/signoff/conv-whole & \
-	whole=$$!; CONV_SEGMENT=1 $(SIGNOFF) sim signoff/mocza.toml conv --corner ff_hot --at vin_frac=-0.7 \
-		--out build/signoff/conv-restarts & \
+	whole=$$!; $(SIGNOFF) sim signoff/records/mocza_records.toml conv_every_checkpoint --corner ff_hot \
+		--at vin_frac=-0.7 --out build/signoff/conv-restarts & \
 	restarts=$$!; status=0; wait $$whole || status=1; wait $$restarts || status=1; \
 	$(PYTHON) benches/same_record.py build/signoff/conv-whole build/signoff/conv-restarts || status=1; exit $$status
 
