@@ -164,9 +164,14 @@ datasheet-plots: setup
 # EVERYTHING CI RUNS
 check: setup all test signoff
 
+# The configurations run side by side, each into its own log, so that int1's checks fill the cores that the
+# conversions leave; the logs are printed whole, one after the other.
 signoff:
-	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-		$(SIGNOFF) run -j $(JOBS) $$config || status=1; done; \
+	@mkdir -p build/signoff; pids=""; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run -j $(JOBS) $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	status=0; for entry in $$pids; do wait $${entry%%:*} || status=1; done; \
+	for entry in $$pids; do echo "== signoff run $${entry#*:}"; cat build/signoff/$${entry#*:}.log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

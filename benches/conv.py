@@ -86,6 +86,17 @@ def checkpoints_between(begin, end):
     return numbers
 
 
+def clock_pwl(begin, end):
+    """CLK as seen from a run that starts at begin, in a high half: every corner of its 1 ns edges is a PWL point, and so
+    a breakpoint of the run."""
+    corners = []
+    for number in range(int(begin // PERIOD), int(end // PERIOD) + 2):
+        fall, rise = (number + 0.5) * PERIOD, (number + 1) * PERIOD
+        corners += [(fall, "{vdd}"), (fall + 1e-9, 0), (rise, 0), (rise + 1e-9, "{vdd}")]
+    later = [(moment - begin, level) for moment, level in corners if begin < moment <= end + PERIOD]
+    return "pwl(0 {vdd} " + " ".join(f"{moment:.12g} {level}" for moment, level in later) + ")"
+
+
 def shifted_pwl(points, begin):
     """A PWL source's points seen from a run that starts at begin; a constant once every corner has passed."""
     later = [(t - begin, v) for t, v in points if t > begin]
@@ -119,7 +130,6 @@ def deck(header, netlist, vin, run, vvp, tolerance="ci", common_mode=0.6):
     phase = begin % PERIOD
     if begin and not 0 < phase < PERIOD / 2 - 1e-7:
         raise ChainError(f"a run cannot start at {begin * 1e6:.4f} us, outside the first half of a PH1")
-    clock_delay = PERIOD / 2 - phase
     reset = shifted_pwl([(0.0, 0), (RESET_CYCLES * PERIOD, 0), (RESET_CYCLES * PERIOD + 5e-9, "{vdd}")], begin)
     marks = [checkpoint_time(number) - begin for number in checkpoints_between(begin, run.end)]
     step = TOLERANCES[tolerance]
@@ -170,8 +180,10 @@ Vinn vinn_source 0 {{{common_mode:g} - vin/2}}
 Rinn vinn_source vinn 1k
 Cinn vinn 0 1p
 
-* CLOCK AND RESET: a clock source's 1 ns edges, through a kit buffer's 1 kohm and the clock pin's wire
-Vclk clk_source 0 pulse({{vdd}} 0 {clock_delay:.12g} 1n 1n {{period/2 - 1n}} {{period}})
+* CLOCK AND RESET: a clock source's 1 ns edges, through a kit buffer's 1 kohm and the clock pin's wire. The edges are
+* PWL corners, each a breakpoint: a pulse source's end of edge was none in long runs, and a 1.4 ns step across the
+* falling edge flipped the comparator's done latch and restarted its latch (doc/failures.md).
+Vclk clk_source 0 {clock_pwl(begin, run.end)}
 Rclk clk_source clk 1k
 XCw_clk clk 0 cparasitic c=50f
 Vrst rst_source 0 {reset}
@@ -370,10 +382,17 @@ def joined_events(pieces):
 
 
 def joined_waves(pieces):
+    """The pieces' samples in one table. A restarted run's first JOIN seconds, in which the bridges start from zero and
+    its held nodes are let go (the supply current of its operating point stands for that of the held nodes), are left
+    out; the samples at the checkpoint, from the run before, bridge them."""
     columns = {name: [] for name in ["time", *WAVES]}
     for piece, following in zip(pieces, pieces[1:] + [None]):
         time_column = piece.waves["time"]
-        keep = time_column < following.run.begin if following else np.ones(len(time_column), bool)
+        keep = np.ones(len(time_column), bool)
+        if following:
+            keep &= time_column <= following.run.begin + 1e-15
+        if piece.run.checkpoint is not None:
+            keep &= time_column > piece.run.begin + JOIN
         for name in columns:
             columns[name].append(piece.waves[name][keep])
     found = {name: np.concatenate(parts) for name, parts in columns.items()}
@@ -501,10 +520,14 @@ class Chain:
         self.runs.append((run, result, reached, counts))
         return reached, result == "stopped"
 
-    def restart_point(self, stop_time, attempt, previous_start):
-        """The checkpoint for a restart: the newest before the stop, then one further back for each repeat."""
+    def restart_point(self, stop_time, attempt, previous_start, stopped_from):
+        """The checkpoint for a restart: the newest before the stop, then one further back for each repeat. A run from
+        the checkpoint that the stopped run began at, to the same end, would repeat it exactly, so that one is passed
+        over."""
         usable = [number for number in self.available() if checkpoint_time(number) < stop_time]
-        if attempt > 1:
+        if attempt == 1:
+            usable = [number for number in usable if number != stopped_from]
+        else:
             usable = [number for number in usable if previous_start is not None
                       and checkpoint_time(number) < checkpoint_time(previous_start) - 1e-12]
         return usable[-1] if usable else None
@@ -515,7 +538,12 @@ class Chain:
         while True:
             begin = 0.0 if checkpoint is None else checkpoint_time(checkpoint)
             numbers = checkpoints_between(begin, self.stop)
-            end = checkpoint_time(numbers[self.segment - 1]) if len(numbers) >= self.segment else self.stop
+            last = self.segment
+            if current:
+                # a restart runs through the stop to the checkpoint after it at least, so that its runs differ from
+                # the ones that stopped
+                last = max(last, len(checkpoints_between(begin, current[0])) + 1)
+            end = checkpoint_time(numbers[last - 1]) if len(numbers) >= last else self.stop
             run = Run(index, checkpoint, end, FIRST_STEPS[first_step] if checkpoint is None else RESTART_STEP)
             self.drop_after(begin)
             reached, stopped = self.execute(run)
@@ -525,7 +553,7 @@ class Chain:
             if not stopped:
                 if end >= self.stop - 1e-12:
                     return
-                checkpoint = numbers[self.segment - 1]
+                checkpoint = numbers[last - 1]
                 continue
 
             # a stop: restart from the newest checkpoint before it, or one further back if it is the same stop
@@ -538,7 +566,7 @@ class Chain:
                 raise ChainError(f"the conversion stopped at {', '.join(f'{t * 1e6:.3f}' for t in self.stops)} us "
                                  f"and {current[1] - 1} restarts did not pass {current[0] * 1e6:.3f} us "
                                  f"({self.restarts - 1} restarts in all)")
-            checkpoint = self.restart_point(current[0], current[1], current[2])
+            checkpoint = self.restart_point(current[0], current[1], current[2], run.checkpoint)
             if checkpoint is None:
                 # no checkpoint to go back to: from time zero with another first step
                 first_step += 1
@@ -598,7 +626,7 @@ def decisions(waves, rows, vdd):
     if len(times) < 2:
         raise ValueError(f"the waveforms hold {len(times)} strobes")
     moments, adder, q = waves["time"], waves["adder_p"] - waves["adder_n"], waves["q"]
-    wrong, unheld, judged = 0, 0, 0
+    wrong, unheld, judged, unheld_times = 0, 0, 0, []
     for start, end in zip(times, times[1:] + [moments[-1]]):
         before = adder[moments < start]
         taken = registered(rows, start)
@@ -608,8 +636,10 @@ def decisions(waves, rows, vdd):
         held = q[(moments >= start + HOLD_DELAY) & (moments <= end)]
         off_rail = bool(np.any((held > HOLD_MARGIN * vdd) & (held < (1 - HOLD_MARGIN) * vdd)))
         changed = len(set((held > vdd / 2).tolist())) > 1
-        unheld += int(off_rail or changed)
-    return {"strobes": len(times), "judged": judged, "wrong": wrong, "unheld": unheld}
+        if off_rail or changed:
+            unheld += 1
+            unheld_times.append(start)
+    return {"strobes": len(times), "judged": judged, "wrong": wrong, "unheld": unheld, "unheld_times": unheld_times}
 
 
 def average(moments, values, begin, end):
@@ -724,6 +754,8 @@ def main():
     print(f"decisions_judged = {checked['judged']}")
     print(f"wrong_decisions = {checked['wrong']}")
     print(f"q_hold_errors = {checked['unheld']}")
+    for moment in checked["unheld_times"]:
+        print(f"conv: Q not held after the strobe at {moment * 1e6:.3f} us", file=sys.stderr)
     print(f"runs = {len(chain.runs)}")
     print(f"restarts = {chain.restarts}")
     for number, moment in enumerate(chain.stops, 1):
@@ -739,6 +771,7 @@ def main():
         f"half {conversion['half']}\nchop {conversion['chop']}\nbits {''.join(map(str, conversion['bits']))}\n"
         f"estimate {estimate:.12g}\nspan {span:.12g}\n")
     (folder / "strobes.txt").write_text(strobe_table(waves, rows, vdd))
+    np.savez_compressed(folder / "waves.npz", **waves)
 
 
 def strobe_table(waves, rows, vdd):

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before circuits existed, by reading it against the specification and working failing
-cases through it by hand. The first round gave R1 to R10, the second round cases S1 to S3. Each case that held is
+cases through it by hand. The first round gave R1 to R10, the second round cases S1 to S3. After three landings the
+plan's conversion and noise budgets were changed and reviewed once more, which gave R11 to R18. Each case that held is
 kept below with its severity, the fix, and the test or run that covers it. Status and figures are in the project's
 review table (``doc/review.md``).
 
@@ -89,3 +90,53 @@ review table (``doc/review.md``).
      - Still open: the loop holds 0.6 V +- 25 mV; 0.54 .. 0.66 V needs about 3.8 pF a capacitor or common-mode
        cancellation at the input.
      - Pending row icm_range.
+   * - R11
+     - A long transient keeps the pivot order of its first time point; 8 of 9 CI conversions stopped with "timestep
+       too small", and no solver setting removed the stops.
+     - Fatal
+     - A conversion is a chain of ngspice runs with a checkpoint every cycle and a restart from a checkpoint after a
+       stop.
+     - Every CI conversion, its restarts printed; ``make conv-restarts``.
+   * - R12
+     - int1's auto-zero level on its 2 pF offset-storage capacitors gave 140 uVrms per integration, and the noise row
+       4.0 uVrms against 3.
+     - Major
+     - int1's share at most 70 uVrms per integration at 27 C.
+     - noise row at 27 and 70 C (pending).
+   * - R13
+     - Nine conversions at 20 minutes, the offset samples and the model benches exceed what a 2-core machine gives CI.
+     - Major
+     - A conversion at most 25 minutes of one core with its restarts; CI within 100 minutes on 8 cores, its
+       core-minutes recorded.
+     - Run times in the README.
+   * - R14
+     - A restart could glitch the select lines while the reference switches are closed, or show the control a false
+       PH1 edge or reset, since every digital node starts at zero.
+     - Major
+     - Checkpoints 2 us into PH1; the co-simulation wrapper replays the control's inputs, holds its outputs and takes
+       its pins only once they have settled; each restart is checked against its checkpoint.
+     - ``tests/test_replay.py``; the check after every restart.
+   * - R15
+     - A larger offset-storage capacitor cuts the held noise less than in proportion, because the gates, junctions and
+       wiring stay.
+     - Major
+     - Cc sized from a .noise run of the auto-zero configuration with 10 % margin at 70 C.
+     - noise row; int1's rows on its redrawn extraction (pending).
+   * - R16
+     - A restart is deterministic, so a stop that comes again would repeat forever, and a stop before the first
+       checkpoint has nothing to go back to.
+     - Major
+     - A checkpoint every cycle; one further back on each repeat; at most three attempts a stop and thirty a
+       conversion; from time zero with another first step before the first checkpoint.
+     - ``tests/test_conv.py``.
+   * - R17
+     - A restart or a tighter step control flips a near-threshold bit, after which the bitstreams part.
+     - Minor
+     - The same k and half bit, adder inputs within 50 uV up to the first differing decision, estimates within 25
+       ppm.
+     - ``make conv-restarts`` and ``make conv-tight`` (``benches/same_record.py``).
+   * - R18
+     - A paused and resumed run left the comparator's output latch at its metastable middle.
+     - Major
+     - No pauses: every node is saved, and the checkpoints are written from the saved values when a run ends or stops.
+     - conv_q_hold row in the chained conversions.

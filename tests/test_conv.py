@@ -148,6 +148,31 @@ class Measures(unittest.TestCase):
         self.assertAlmostEqual(values["int2_swing"], 0.01)
 
 
+class Sources(unittest.TestCase):
+    @staticmethod
+    def level(text, moment, vdd=1.2):
+        words = text[len("pwl("):-1].replace("{vdd}", str(vdd)).split()
+        points = [(float(t), float(v)) for t, v in zip(words[::2], words[1::2])]
+        return float(np.interp(moment, [t for t, _ in points], [v for _, v in points]))
+
+    def test_clock_from_time_zero_and_from_a_checkpoint(self):
+        # high in the first half of every cycle, with 1 ns edges, wherever the run begins
+        for begin in (0.0, conv.checkpoint_time(96)):
+            text = conv.clock_pwl(begin, begin + 3 * PERIOD)
+            for cycle in range(int(begin // PERIOD), int(begin // PERIOD) + 3):
+                for phase, expected in ((0.25, 1.2), (0.49, 1.2), (0.5 + 0.5e-9 / PERIOD, 0.6), (0.75, 0.0), (0.99, 0.0)):
+                    moment = (cycle + phase) * PERIOD - begin
+                    if moment >= 0:
+                        self.assertAlmostEqual(self.level(text, moment), expected, places=6, msg=(begin, cycle, phase))
+
+    def test_reset_from_a_checkpoint(self):
+        points = [(0.0, 0), (2 * PERIOD, 0), (2 * PERIOD + 5e-9, "{vdd}")]
+        self.assertEqual(conv.shifted_pwl(points, conv.checkpoint_time(3)), "{vdd}")
+        text = conv.shifted_pwl(points, conv.checkpoint_time(1))
+        self.assertAlmostEqual(self.level(text, 0.0), 0.0)
+        self.assertAlmostEqual(self.level(text, 2 * PERIOD + 5e-9 - conv.checkpoint_time(1)), 1.2)
+
+
 class Chain(unittest.TestCase):
     """The chain's restarts, judged with a stand-in for ngspice that stops where it is told to."""
 
@@ -197,6 +222,17 @@ class Chain(unittest.TestCase):
         chain = self.chain(spice)
         chain.run()
         self.assertEqual(spice.first_steps[:2], conv.FIRST_STEPS[:2])
+        self.joined(chain)
+
+    def test_a_stop_in_a_run_that_began_at_the_newest_checkpoint(self):
+        # a restart at every checkpoint: the run from checkpoint 4 stops at 95 us; from checkpoint 4 again it would
+        # repeat itself, so the restart starts at checkpoint 3 and runs through the stop to checkpoint 5
+        spice = FakeSpice({95e-6: 1})
+        chain = self.chain(spice, segment=1)
+        chain.run()
+        self.assertEqual(chain.restarts, 1)
+        self.assertEqual(spice.starts[:7], [None, 1, 2, 3, 4, 3, 5])
+        self.assertAlmostEqual(spice.ends[5], conv.checkpoint_time(5), delta=1e-12)
         self.joined(chain)
 
     def test_a_replay_that_does_not_match(self):
@@ -279,7 +315,7 @@ class FakeSpice:
 
     def __init__(self, stops, wrong_replay=False, error=None):
         self.stops, self.wrong_replay, self.error = dict(stops), wrong_replay, error
-        self.starts, self.first_steps = [], []
+        self.starts, self.ends, self.first_steps = [], [], []
 
     @staticmethod
     def pins(moment):
@@ -298,6 +334,7 @@ class FakeSpice:
 
     def __call__(self, run, folder):
         self.starts.append(run.checkpoint)
+        self.ends.append(run.end)
         self.first_steps.append(run.first_step)
         begin, end = run.begin, run.end
         if self.error:
@@ -311,20 +348,23 @@ class FakeSpice:
         marks = [conv.checkpoint_time(n) for n in conv.checkpoints_between(begin, end)] + [end]
         moments = sorted(set(np.round(np.concatenate([np.arange(begin, reached, 0.5e-6), marks]), 15)))
         moments = [t for t in moments if t <= reached] + ([reached] if reached not in moments else [])
-        self.raw(folder / "run.raw", np.array(moments) - begin)
+        self.raw(folder / "run.raw", np.array(moments) - begin, run.checkpoint is not None)
         self.events(folder / "events.txt", begin, reached, run.checkpoint is not None)
         log = "Transient iterations = 100\nAccepted timepoints = 30\nRejected timepoints = 3\n"
         if reached < end:
             log = f"doAnalyses: TRAN:  Timestep too small; time = {reached - begin:g}\n" + log
         return (1 if reached < end else 0), log
 
-    def raw(self, path, moments):
+    def raw(self, path, moments, restarted):
         names = ["time"] + [f"v({node})" for node in self.NODES] + ["i(vdd)", "i(vrefp)", "i(vrefn)"]
         kinds = ["time"] + ["voltage"] * len(self.NODES) + ["current"] * 3
         table = np.zeros((len(moments), len(names)))
         table[:, 0] = moments
         table[:, 1:1 + len(self.NODES)] = 0.6
         table[:, -3] = -2e-6
+        if restarted:
+            # the operating point of held nodes draws milliamperes, which the joined samples must leave out
+            table[0, -3] = -8e-3
         header = (f"Title: fake\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
                   f"No. Points: {len(moments)}\nVariables:\n"
                   + "".join(f"\t{i}\t{name}\t{kind}\n" for i, (name, kind) in enumerate(zip(names, kinds)))

@@ -171,6 +171,30 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   - Next: cut-down decks between those, run long enough to count stops, and phase edges that reach the solver as
     breakpoints. Open (W3).
 
+- **Stops answered by restarts (W8, 2026-12-21).** A stop is the solver's state, not the circuit's: a fresh ngspice
+  run from a checkpoint before it gets through. `conv` now runs a conversion as a chain of runs of at most 16 cycles,
+  with a checkpoint 2 us into every PH1 written from each run's saved node voltages, and restarts a stop from the
+  newest checkpoint before it, going one further back when the same stop comes again (`benches/conv.py`). The CI
+  run's figures below name their stops and restarts.
+- **A restart's control outputs reached the nodes wrong.** In the first chained deck (tt +5 %, a restart at
+  checkpoint 2, 41.06 us), the control's outputs after the replay read 0 where the checkpoint had RST1 and RST2 high,
+  and the wrapper took its pins 8 ps into the run. Two causes, fixed together: d_cosim first runs Icarus at the first
+  accepted time point, here 1.0003 ns, after the wrapper's time-zero outputs were due ("output scheduled with
+  impossible delay"); and `parameter realtime SETTLE = 10ns` elaborated to 0 in Icarus 13. A restart now starts with
+  a print step of 1 ns (first step 0.1 ns, within the control's 1 ns delay), and the settling wait is an integer in
+  picoseconds. Every restart since has passed the check against its checkpoint.
+- **Conversion run time (W9, 2026-12-21).** One fine cycle from a checkpoint (tt +5 %, checkpoint 11, int1
+  extracted) took 261 accepted and 70 rejected points and 1,801 Newton iterations, at 19.5 ms an iteration on this
+  machine. Runs from the same checkpoint to 17 end times placed them: 414 iterations in the first 10 ns after CLK
+  falls and 417 after it rises (the phase gates, the strobe, the control's select lines), 136 and 217 in the 30 to
+  50 ns after each edge (the slow edge and the next phase closing the DAC's switches), 244 in the flat 5.7 us of PH1
+  and 96 in the 8.7 us of PH2, where the 200 ns step limit set 43 points. Kept: steps of at most 1 us (1,592
+  iterations for the same cycle) and the N half's units driven by the select lines without a second inverter a bit
+  (device evaluation 12 % shorter); together, six cycles from time zero took 8,568 iterations and 125 s of device
+  evaluation against 10,611 and 190 s, and their adder inputs at the strobes stayed within 30 uV of a run at chgtol
+  1e-15 and trtol 1, as the 200 ns deck's did. Not kept: a comb of breakpoints every 5 ns through the slow edges
+  (2,017 iterations for the cycle) and `newtrunc` (no change).
+
 ## Control testbench and flow
 
 Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in `model/mocza_analog.sv`) and
