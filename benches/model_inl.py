@@ -20,6 +20,32 @@ SEED = 1
 SWEEP = [-1.0, -0.99375, -0.975, -0.8, -0.6, -0.4, -0.2, -0.140625, 0.0, 0.125, 0.2, 0.4, 0.6, 0.8, 0.975,
          0.99375, 1.0]
 
+# MIRRORED SWEEP
+# Without noise the model's chop only swaps the input at the sampling switches, so the swapped conversion at v is
+# the direct conversion at -v, bit for bit, and the chopped output at -v is minus that at v. Of each mirrored pair
+# of points only the positive one is converted, except at MIRROR_CHECK, where both are and must agree so.
+MIRROR_CHECK = 1.0
+
+
+def mirrored(sweep, check=MIRROR_CHECK):
+    """The sweep points to convert, and for each sweep point the converted one that gives it and its sign."""
+    if len(set(sweep)) != len(sweep):
+        raise ValueError("the sweep holds a point twice")
+    if check <= 0 or check not in sweep or -check not in sweep:
+        raise ValueError(f"the sweep needs +-{check}, whose pairs check the mirror")
+    converted = [x for x in sweep if x >= 0 or -x not in sweep or x == -check]
+    return converted, [(converted.index(x), 1) if x in converted else (converted.index(-x), -1) for x in sweep]
+
+
+def check_mirror(parameters, pair, mirror_pair):
+    """Chopped pairs (direct, swapped) at +v and -v: each swapped conversion must be the other's direct one."""
+    if parameters["input_noise"] or parameters["comp_noise"]:
+        raise ValueError("a model with noise is not mirror-symmetric: convert every point")
+    for one, other in ((pair, mirror_pair), (mirror_pair, pair)):
+        if any(one[1][key] != other[0][key] for key in ("k", "half", "bits")):
+            raise ValueError(f"the swapped conversion at {one[1]['vin']:+.6f} V is not the direct one at "
+                             f"{other[0]['vin']:+.6f} V: the model is not mirror-symmetric")
+
 
 def line(inputs, outputs):
     """Least-squares straight line through the points: (gain, offset)."""
@@ -54,16 +80,24 @@ def main():
         env = params.environment()
         parameters, details = params.extract_here(env, with_noise=False)
         span = parameters["vrefp"] - parameters["vrefn"]
+        converted, mirror = mirrored(SWEEP)
+        records = run_model.convert(parameters, [fraction * span for fraction in converted], FINE, SEED,
+                                    env["folder"])
+        _, pairs = run_model.results(parameters, records, FINE)
+        pairs_records = list(zip(records[0::2], records[1::2]))
+        check_mirror(parameters, pairs_records[converted.index(MIRROR_CHECK)],
+                     pairs_records[converted.index(-MIRROR_CHECK)])
         inputs = [fraction * span for fraction in SWEEP]
-        records = run_model.convert(parameters, inputs, FINE, SEED, env["folder"])
-        _, outputs = run_model.results(parameters, records, FINE)
+        outputs = [sign * pairs[index] for index, sign in mirror]
         figure, where, error = inl(inputs, outputs, 2 * span)
     except (OSError, ValueError, params.SimulationError, run_model.ModelError) as error:
         sys.exit(f"model_inl: {error}")
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for vin, first, second, output in zip(inputs, records[0::2], records[1::2], outputs):
+    print(f"# {len(converted)} chopped pairs converted; the sweep's other points are their mirror images")
+    for vin, (index, sign), output in zip(inputs, mirror, outputs):
+        first, second = pairs_records[index][::sign]
         print(f"# vin {vin:+.6f} V: k {first['k']}/{second['k']}, half {first['half']}/{second['half']}, "
-              f"chopped {output:+.9f} V")
+              f"chopped {output:+.9f} V{'' if sign > 0 else ' (mirror)'}")
     print(f"comp_offset_mv = {parameters['comp_offset'] * 1e3:.4f}")
     middle = min(range(len(parameters["gain_level"])), key=lambda i: abs(parameters["gain_level"][i]))
     print(f"int1_gain_db_mid = {20 * math.log10(parameters['gain_value'][middle]):.2f}")

@@ -192,18 +192,19 @@ Xcomp vdd 0 comp_p comp_n strobe ib_comp q comp
 """
 
 
-def sample_deck(env, int1_roles):
+def sample_deck(env, int1_roles, keep_solution=False):
     names = capacitor_names()
     for role, parts in int1_roles.items():
         for instance in parts["kit"]:
             names[f"{role}__{instance}"] = f"@c.xint1.{instance}.c1[capacitance]"
     prints = "\n".join(f"let {key} = {path}\necho \"{key} = $&{key}\"" for key, path in names.items())
+    keep = f"wrnodev {SOLUTION}\n" if keep_solution else ""
     middle = env["vdd"] / 2
     return preamble(env, "model parameters: the sample's capacitors and comparator offset") + circuit(env) + f"""
 .control
 * The sweep's first point is the operating point, after which each cap_cmim core holds its draw.
 dc Vcomp_p {middle - SWEEP_MV * 1e-3:.6f} {middle + SWEEP_MV * 1e-3:.6f} {SWEEP_STEP_MV * 1e-3:.6f}
-{prints}
+{keep}{prints}
 let preamp = v(xcomp.out2p) - v(xcomp.out2n)
 meas dc comp_cross find v(comp_p) when preamp=0 cross=1
 let comp_offset = {middle:.6f} - comp_cross
@@ -213,10 +214,11 @@ echo "comp_offset = $&comp_offset"
 """
 
 
-def sample(env):
-    """Unit, half-unit, adder, int1 and int2 capacitors, and the comparator's offset, of this sample."""
+def sample(env, keep_solution=False):
+    """Unit, half-unit, adder, int1 and int2 capacitors, and the comparator's offset, of this sample; with
+    keep_solution, the node voltages of the sweep's last point go to SOLUTION in the bench's folder."""
     roles = int1_capacitors(Path(env["netlist"]).read_text())
-    deck = sample_deck(env, roles)
+    deck = sample_deck(env, roles, keep_solution)
     output = run(env["folder"], "model_sample", deck)
     wanted = re.findall(r'echo "(\w+) = ', deck)
     found = values(output, wanted)
@@ -237,8 +239,31 @@ def sample(env):
 #   (Cs + Ci + Ccm + wire) / Cs of the integration;
 # - bottom: one unit's bottom plate, whose kT/C the rail switches leave on every unit as PH2E opens.
 # The comparator's is its input-referred noise up to NOISE_HIGH.
+# Each analysis solves its own operating point, and from ngspice's start one takes about 400 Newton iterations of
+# gmin stepping; the noise deck starts them from the sample deck's solution of the same circuit (its sweep's last
+# point, 8 mV off at the comparator), as .nodeset, and each then takes some 25.
 NOISE_LOW = 10e3
 NOISE_HIGH = 10e9
+SOLUTION = "model_sample_nodes.txt"
+
+
+def nodesets(text):
+    """.nodeset lines from the node voltages that ngspice's wrnodev writes, '.ic v(node) = value' a line."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([\w.]+)\)\s*=\s*(\S+)", line.strip())
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimulationError(f"node voltages, line {number}: '{line.strip()}' is not '.ic v(node) = value'")
+        lines.append(f".nodeset v({match.group(1)}) = {value:.9g}")
+    if not lines:
+        raise SimulationError("the node voltages hold no node")
+    return "\n".join(lines)
 
 
 def observers(nominal):
@@ -257,7 +282,7 @@ def observers(nominal):
     return "\n".join(lines)
 
 
-def noise_deck(env, nominal):
+def noise_deck(env, nominal, starts=""):
     analyses = []
     for name, output in (("sampled", "v(sampled_p, sampled_n)"), ("offset", "v(offset_p, offset_n)"),
                          ("bottom", "v(xdac.xunit_p0.bottom, xdac.xunit_n0.bottom)")):
@@ -275,6 +300,7 @@ echo "preamp_gain = $&preamp_gain"
 """)
     return (preamble(env, "model parameters: noise of the sampling network, int1 and the comparator", klu=False)
             + circuit(env) + "\n* OBSERVERS\n" + observers(nominal)
+            + ("\n\n* OPERATING POINTS START FROM THE SAMPLE DECK'S\n" + starts if starts else "")
             + "\n.control\n" + "\n".join(analyses) + "\n.endc\n.end\n")
 
 
@@ -283,7 +309,8 @@ def noise(env, capacitors):
     nominal = {"unit": sum(capacitors[f"unit_p{i}"] for i in range(UNITS)) / UNITS,
                "half": capacitors["half_p"], "ccm": capacitors["ccm_p"], "ci": capacitors["ci_p"],
                "wire": capacitors["wire_p"] + TOP_PARASITIC}
-    output = run(env["folder"], "model_noise", noise_deck(env, nominal))
+    starts = nodesets((Path(env["folder"]) / SOLUTION).read_text())
+    output = run(env["folder"], "model_noise", noise_deck(env, nominal, starts))
     found = values(output, ["noise_sampled", "noise_offset", "noise_bottom", "noise_preamp", "preamp_gain"])
     if found["preamp_gain"] < 2:
         raise SimulationError(f"the comparator's preamplifier has a gain of {found['preamp_gain']}")
@@ -430,7 +457,7 @@ INT2_SWING = 0.9            # int2's differential reach: its inverters' trip lev
 
 def extract(env, with_noise=True):
     """Every parameter of mocza_analog.sv at this corner and sample, simulated here."""
-    capacitors = sample(env)
+    capacitors = sample(env, keep_solution=with_noise)
     int1 = stair(env)
     noise_figures = noise(env, capacitors) if with_noise else None
 

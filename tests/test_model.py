@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model_inl  # noqa: E402
 import model_noise  # noqa: E402
+import params  # noqa: E402
 import run_model  # noqa: E402
 
 SPAN = 0.8
@@ -145,6 +146,53 @@ class Model(unittest.TestCase):
             run_model.read_records("1.0e-01 33 1 0 01012101\n", 8)
         with self.assertRaises(run_model.ModelError):
             run_model.read_records("1.0e-01 33 1 01010101\n", 8)
+
+
+class Mirror(unittest.TestCase):
+    def test_known_split(self):
+        # -0.5 is the mirror of 0.5; -1 is converted to check the mirror; -0.3 has no mirror in the sweep
+        converted, mirror = model_inl.mirrored([-1.0, -0.5, -0.3, 0.0, 0.5, 1.0], check=1.0)
+        self.assertEqual(converted, [-1.0, -0.3, 0.0, 0.5, 1.0])
+        self.assertEqual(mirror, [(0, 1), (3, -1), (1, 1), (2, 1), (3, 1), (4, 1)])
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            model_inl.mirrored([-1.0, 0.0, 0.5, 0.5, 1.0], check=1.0)
+        with self.assertRaises(ValueError):
+            model_inl.mirrored([0.0, 0.5, 1.0], check=1.0)
+        with self.assertRaises(ValueError):
+            model_inl.mirrored([-0.5, 0.0, 0.5], check=1.0)
+
+    def test_model_is_mirrored(self):
+        # a large unit and a comparator offset make the DAC and the loop asymmetric; the chopped pair at -v must
+        # still be the pair at v with its conversions exchanged, bit for bit
+        parameters = run_model.ideal()
+        parameters["unit_p"] = [UNIT] * 40 + [1.1 * UNIT] + [UNIT] * 23
+        parameters["comp_offset"] = 2e-3
+        inputs = [0.3 * SPAN, -0.3 * SPAN]
+        records = run_model.convert(parameters, inputs, 2048, 1)
+        pairs = list(zip(records[0::2], records[1::2]))
+        model_inl.check_mirror(parameters, pairs[0], pairs[1])
+        outputs = run_model.results(parameters, records, 2048)[1]
+        self.assertEqual(outputs[1], -outputs[0])
+        broken = dict(pairs[1][0], bits=[1 - bit for bit in pairs[1][0]["bits"]])
+        with self.assertRaises(ValueError):
+            model_inl.check_mirror(parameters, pairs[0], (broken, pairs[1][1]))
+        with self.assertRaises(ValueError):
+            model_inl.check_mirror(dict(parameters, input_noise=1e-4), pairs[0], pairs[1])
+
+
+class Nodesets(unittest.TestCase):
+    TEXT = "* Intermediate Transient Solution\n* Recorded at simulation time: 0\n.ic v(vdd) = 1.2\n.ic v(xint1.gn_p) = 0.214909\n"
+
+    def test_known(self):
+        self.assertEqual(params.nodesets(self.TEXT), ".nodeset v(vdd) = 1.2\n.nodeset v(xint1.gn_p) = 0.214909")
+
+    def test_garbled(self):
+        for text in ("* no node\n", self.TEXT.replace("0.214909", "nan"), self.TEXT.replace("0.214909", "0.21x"),
+                     self.TEXT + "v(vcm) = 0.6\n"):
+            with self.assertRaises(params.SimulationError):
+                params.nodesets(text)
 
 
 if __name__ == "__main__":
