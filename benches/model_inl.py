@@ -97,7 +97,7 @@ def main():
     for vin, (index, sign), output in zip(inputs, mirror, outputs):
         first, second = pairs_records[index][::sign]
         print(f"# vin {vin:+.6f} V: k {first['k']}/{second['k']}, half {first['half']}/{second['half']}, "
-              f"chopped {output:+.9f} V{'' if sign > 0 else ' (mirror)'}")
+              f"{'' if sign > 0 else 'mirrored, '}chopped {output:+.9f} V")
     print(f"comp_offset_mv = {parameters['comp_offset'] * 1e3:.4f}")
     middle = min(range(len(parameters["gain_level"])), key=lambda i: abs(parameters["gain_level"][i]))
     print(f"int1_gain_db_mid = {20 * math.log10(parameters['gain_value'][middle]):.2f}")

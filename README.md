@@ -64,7 +64,8 @@ and the same eight conversion stops, exit 0, in 64 min and 411 core-minutes.
 | clkgen_gap, clkgen_gap_21, own (10 .. 50 ns) | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | met |
 
 Four planted faults are caught: int1's cascode biases left unswapped and int1's tap strips drawn without Via1 (both by
-int1's LVS), the half unit drawn at a whole unit's size (inl, 2,229 .. 2,270 ppm in two samples), and int2 let out of
+int1's LVS), the half unit drawn at a whole unit's size (inl, model: 2,229 and 4,109 ppm in samples 1 and 2 at tt, on
+patched copies of the code before and after the model benches' run-time change, 2026-12-21), and int2 let out of
 reset one cycle early in the control (logic_bench, 22 failures).
 
 Transistors, counted in the netlists: 1,183 in the converter (dac 860, int1 96, clkgen 68, comp 68, int2 63, bias 28),
@@ -99,8 +100,12 @@ user and system time, against 200. The conversion that ran through (ff_hot, -70 
 (31,577 accepted and 7,914 rejected points), 56 min of wall time and 47 min of one core with ten runs sharing the
 eight cores, against R7's 10 minutes; a conversion also spends about 40 s simulating the model's parameters. An
 offset run took about 100 s, against 1 min. The model benches took 18.8 core-minutes (model_inl's 20 samples 14.9,
-model_noise's two runs 3.9), and the inl fault reruns model_inl. These misses are in `signoff/pending` (conv_runtime,
-offset_runtime, ci_runtime, model_runtime).
+model_noise's two runs 3.9), and the inl fault reruns model_inl. Since then model_inl converts 11 chopped pairs a
+sample in place of 17 (the rest are their mirror images) and the noise deck starts from the sample deck's solution:
+run side by side with the code before, at tt on this machine with 7 to 9 other runs (2026-12-21), model_inl took 18.4
+and 20.6 core-minutes against 20.2 and 21.7 and model_noise 2.7 against 3.4, with every inl and noise figure the same;
+about 40 core-minutes with the fault's rerun, against 10 (doc/failures.md). These misses are in `signoff/pending`
+(conv_runtime, offset_runtime, ci_runtime, model_runtime).
 
 ## Known problems
 

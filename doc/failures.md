@@ -513,6 +513,44 @@ run by hand in a bench folder.
   80 uVrms. The cause is int1's sampled noise on Cc, not the kT/C of the DAC; the estimate's own choices (taking the
   integration phase equal to the auto-zero phase, and the 10 kHz lower limit, below which the auto-zero and the
   chopper act) are a first cut. Not fixed yet: the row stays pending with this figure.
+- **Model benches over their run time (review W9).** In the CI run of 2026-12-21 02:32 model_inl took 14.9
+  core-minutes for 20 samples, model_noise 3.9, and the inl fault reruns model_inl: about 34 against the 10 of the
+  architecture. Where a model_inl sample's time goes (sample 1 at tt, each deck rerun by hand on one core,
+  2026-12-21 15:58 to 16:40, with other runs loading the machine): the sample deck (the converter held in PH1,
+  1,183 devices) spends 0.5 s loading, 3 to 5 s expanding subcircuits and parameters and 1.6 to 2.9 s parsing, then
+  431 Newton iterations (8.8 s) on its operating point, where Newton from ngspice's start fails and gmin stepping
+  solves it (noopiter, itl1 up to 1,000, gminfactor 100 and 1,000 and bypass all took as many or more), and 64 on
+  the 16 further sweep points; the kit's `.lib` sections with a two-element circuit load in 0.4 s. int1's stair
+  spends 1.7 s loading, 384 iterations (1.5 s) on its operating point and 31 s on its transient (2,042 accepted and
+  558 rejected points, 8,971 iterations at about 3.5 ms), half of the points in the 200 ns after PH1 falls, 30 to
+  40 at each phase edge as int1's phase buffers switch. Icarus took 12.2 s for the 17 chopped pairs, 55 % of it in
+  the control's `assign sel = thermometer(units)`, a 64-pass loop in an automatic function each cycle: a copy of the
+  control with `(64'd1 << units) - 1` in its place took 5.6 s with the same records byte for byte, and model_noise's
+  64 pairs 25.0 s against 50.5 s (not applied: the control is not the model's to change). Python takes under 0.5 s.
+  The noise deck solved five operating points from ngspice's start, 1,840 iterations and 40 of its 45 s.
+  Two cuts keep every figure: model_inl converts one point of each mirrored pair of its sweep (11 chopped pairs for
+  17 points), since without noise the model's swapped conversion at v is its direct conversion at -v bit for bit,
+  which the bench checks at +-0.8 V in every run; and the noise deck starts its operating points from the sample
+  deck's solution of the same circuit (`.nodeset` from `wrnodev`), 125 iterations in place of 1,840, with the same
+  noise figures to six digits. Before and after, run side by side from copies of commits b07c1fd and 9efb212 (tt,
+  `-j 1` each, this machine with 7 to 9 other runs): model_inl's 20 samples 20.2 and 18.4 core-minutes
+  (16:45 to 17:08), again 21.7 and 20.6 (17:26 to 17:51), model_noise 3.36 and 2.66 (17:09 to 17:13), the sum of the
+  runs' cpu_seconds; inl_ppm the same in every sample (7.881 .. 46.612) and noise_uvrms the same (3.893 at 27 C,
+  4.172 at 70 C). With the fault's rerun that is 43.7 against 39.4 core-minutes on this machine, against 10.
+  Measured and not applied: int1's stair at reltol 1e-3 (the decks' 1e-4) took 22 s against about 30 s (1,128
+  accepted points) and moved inl_ppm of samples 1, 2, 8 and 13 by at most 0.003 ppm, but int1's mid-range gain by
+  up to 0.05 dB and settle_us by -9 to -13 %; trtol 20 and 50 cut the points to 1,547 and 1,255 and moved settle_us
+  from 5.04 to 4.76 and 4.62 us. One ngspice run for the sample deck and the stair saves one `.lib` load, 0.4 s of
+  about 50 s, and would draw int1's mismatch after the converter's. The sample deck's own solution as `.nodeset` takes
+  its operating point to 4 iterations, but none exists before it in a run; int1's and the top level's nodes alone
+  took 46, and no smaller set that was tried helped. Another sample's int1 parameters moved inl_ppm by at most
+  0.03 ppm (samples 1, 8, 13), another's comparator offset by up to 2.7 ppm (sample 13), so the sample deck must
+  keep the converter's draw and offset. Fewer noise conversions move noise_uvrms by its own 6 % scatter. The floor:
+  each of the 40 model_inl runs of a CI run parses the whole converter and solves its operating point, whose
+  instance order sets the units' draws, 13 to 14 s a run, 9 core-minutes before the stair and Icarus; the row
+  stays pending (model_runtime). The planted half-unit fault reads 2,229.4 and 4,109.3 ppm in samples 1 and 2
+  (worst at +0.64 and -0.8 V) with the code of b07c1fd and of 9efb212 alike (2026-12-21 17:16 and 17:20, patched
+  copies); the 2,270 ppm above came from an earlier state.
 
 ## Datasheet plots
 
