@@ -62,11 +62,16 @@ cint2_n OUTN 0 0.4p
 ccomp_p ADDP 0 75f
 ccomp_n ADDN 0 75f
 
-.options klu
+* SOLVER
+* the operating point's direct solve fails on its first iteration (clkgen's nodes float while every transistor is
+* off at zero bias) and ngspice falls back to gmin stepping: go there at once, 100 iterations fewer
+.options klu noopiter
 .control
 save v(OUTP) v(OUTN)
 * times: PH2 of cycle 0 ends at 11.7656 us, PH2 of cycle 1 at 31.2969 us
-tran 100n 31.21u 0 500n
+* first step tstep/100 = 10 fs: ngspice picks the solver's pivots on the first step and keeps them, and a 1 ns
+* first step (tstep = 100n) stopped ss_cold sample 6 in clkgen's slow edge at 11.81 us (doc/failures.md)
+tran 1p 31.21u 0 500n
 let v1 = v(OUTP) - v(OUTN)
 meas tran v1_first find v1 at=11.6656u
 meas tran v1_last find v1 at=31.1969u

@@ -174,8 +174,15 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
 - **Stops answered by restarts (W8, 2026-12-21).** A stop is the solver's state, not the circuit's: a fresh ngspice
   run from a checkpoint before it gets through. `conv` now runs a conversion as a chain of runs of at most 16 cycles,
   with a checkpoint 2 us into every PH1 written from each run's saved node voltages, and restarts a stop from the
-  newest checkpoint before it, going one further back when the same stop comes again (`benches/conv.py`). The CI
-  run's figures below name their stops and restarts.
+  newest checkpoint before it, going one further back when the same stop comes again (`benches/conv.py`). conv9
+  (`signoff sim signoff/mocza.toml conv -j 9`, 2026-12-21 21:16 UTC, commit bb77819, int1 extracted): all nine
+  conversions finished, with 13 stops and 15 restarts among them (ss_cold +60 % 5 stops, tt +5 % 4, one of which came
+  again 1.3 ns later and passed from one checkpoint further back), every figure of the conversion rows met.
+  A stop still costs: the runs that stopped took 15,000 to 20,000 Newton iterations more than the same span without
+  a stop (tt +5 %), the storm of failed attempts before the stop. Three stop times came in two conversions each, of
+  other corners and inputs (566.4 us: tt +5 % and ss_cold -70 %; 1230.5 us: tt +5 % and ff_hot +60 %; 1621.1 us:
+  ss_cold +5 % and +60 %), the first pair in runs from the same checkpoint, the others in runs from checkpoints 54
+  and 48, 80 and 67; not traced further.
 - **A restart's control outputs reached the nodes wrong.** In the first chained deck (tt +5 %, a restart at
   checkpoint 2, 41.06 us), the control's outputs after the replay read 0 where the checkpoint had RST1 and RST2 high,
   and the wrapper took its pins 8 ps into the run. Two causes, fixed together: d_cosim first runs Icarus at the first
@@ -243,7 +250,7 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   latch's output nodes (50 + 10 fF) swing 72 fC. With 200 fF on Q and q_b (240 fC a flip) the same deck kept Q at
   1.20 V through that gap and decided the first three strobes right, and the CI run of 2026-12-21 02:32 decided all
   752 strobes right; but the done latch below flipped at 200 fF too, so the charge alone is not the whole cure.
-- **The done latch flipped in one step (open).** In the CI run of 2026-12-21 02:32, Q left its rail as STROBE fell
+- **The done latch flipped in one step.** In the CI run of 2026-12-21 02:32, Q left its rail as STROBE fell
   after 3 strobes of the ff_hot conversions. The ff_hot +5 % deck, rerun to 206 us with the comparator's nodes saved:
   at 205.078 us, in the 2.2 ns step that follows the CLK edge and before STROBE had moved, done fell from 1.32 to
   0.02 V and done_b rose, with done_set_b high and STROBE high, so nothing drove them; the latch clock rose, both
@@ -251,8 +258,15 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   delayed strobe (a first guess, a race of the clock gate as STROBE fell) flipped the same way, as the flip comes
   before STROBE falls; 200 fF on done and done_b still flipped it (1.32 to 0.29 V in one 1.9 ns step after the CLK
   edge), though Q held. So the step control does not see this flip whatever the node's charge: the steps that follow
-  a clock edge are where the solver lands on a latch's other state. Neither try was kept; bounding the steps after
-  each clock edge in the deck is the next one.
+  a clock edge are where the solver lands on a latch's other state. Neither try was kept.
+  Cause, read on the waveforms of a rerun of the chained tt +5 % conversion's run 6 (commit 4ca3af7, cycles 97 to
+  103, where it had counted Q-hold errors): at a CLK fall one 1.445 ns step stepped over the end of the pulse
+  source's 1 ns edge, a corner that the solver was not given as a breakpoint; in that step the done latch flipped
+  (done 1.2 to 0.03 V, done_b to 1.17 V), the latch clock rose, the StrongARM restarted (latch nodes at 0.6 V) and
+  q_b dipped. Fix: CLK is a PWL source whose every edge corner is a point, so a breakpoint (`clock_pwl` in
+  `benches/conv.py`): the steps across each edge became 0.1, 0.2 and 0.4 ns, the latch held in all those cycles, for
+  about 2 % more iterations. conv9 (`signoff sim signoff/mocza.toml conv -j 9`, 2026-12-21 21:16 UTC, commit
+  bb77819, int1 extracted): q_hold_errors 0 in all nine conversions, 138 strobes each.
 - **A reset on the first fall locked in the common dip.** A first self-timed version reset the latch as soon as one
   node had fallen and Q agreed. At small inputs both nodes dip together towards the sense inverters' threshold, and
   the inverter that crossed first decided: comp_offset's 3 sigma grew from -4.43 .. 4.35 to -5.09 .. 5.07 mV (tt, 20
@@ -387,6 +401,29 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   at its pin with 1 nF, gives the input pins 1 pF of pad and ESD and the clock a buffer's 1 kohm and 50 fF, as the
   conversion deck does (ss_cold, samples 1 and 2, int1 extracted as drawn before its halves matched: -954 and
   -850 uV, inside the -1206 .. -728 uV that the CI run of 2026-12-20 read on that drawing).
+- **A stop in clkgen's slow edge, named VREFP (review W10).** ss_cold sample 6 stopped in the CI run of 2026-12-21
+  02:32 (int1 extracted) with "timestep too small" on vrefp at 11.8133 us, and again in a rerun of the row (2026-12-21
+  15:38 UTC). Read on the waveforms of that deck: the stop fell 47.7 ns after CLK rose, as clkgen's slow PH2-to-PH1
+  edge (270 kohm into 100 fF) crossed the threshold of the inverter it feeds; PH1 had not risen and VREFP moved 0.1 uV
+  in the last 30 ns, so the rails were not switching (ngspice names the first node of its list that fails, and vrefp
+  is the first that no source drives). Newton failed at the 1.9 ns step and at every cut step down to delmin. Likely
+  cause, read in ngspice 45 and not traced in the solver: the pivots picked at the first time point, a 1 ns step
+  (tstep/100 of `tran 100n`) where conductances and C/h are of one size, are kept for the run. Fix: `tran 1p`, a
+  10 fs first step, where C/h dominates every node as on the cut steps; the step limit and tolerances are unchanged
+  (accepted points are saved, so the print step sets nothing else). With the DAC before its select inverters were
+  removed (2026-12-21 17:52 to 18:27 UTC, int1 extracted) all 40 samples ran, sample 6 at -16.46 uV and the other 39
+  within 0.36 uV of the same rerun before the change; at reltol 3e-5 four samples moved by at most 0.16 uV.
+- **The offset figure is good to about half a microvolt.** Step-control changes alone (step limit 200 ns or 2 us,
+  trtol 50, reltol 3e-5) moved ss_cold samples 1 and 2 by 0.1 to 1.2 uV (2026-12-21, int1 extracted), against the
+  +-250 uV limit; a deck change counts as leaving the figures alone when they move by less than that.
+- **Where an offset run's time goes (offset_runtime).** `rusage all` at pauses of one run (ss_cold sample 1,
+  2026-12-21 16:33 UTC): reading the deck about 5 s, the operating point 1,130 Newton iterations and 18 s, each of
+  the three CLK edges 1,660 to 1,810 iterations and about 30 s, the flat phases and RST's fall 6 s in all, at about
+  16 ms an iteration. The operating point cannot start with a direct solve (every OSDI transistor is off at zero bias
+  and clkgen's inverter nodes float: "singular matrix"), so ngspice falls back to gmin stepping; the bench now goes
+  there at once (`noopiter`). trtol 50 saved a third of the iterations but moved sample 2 by 1.1 uV, a 2 us step limit
+  moved sample 1 by up to 1.2 uV, and vntol and gminfactor settings saved little, so none was kept: an offset run
+  stays about 100 s of one core, against the plan's 1 min and the review's 45 s.
 
 ## DAC and second integrator
 
