@@ -94,14 +94,15 @@ conv-tight: setup rtl layout
 	tight=$$!; status=0; wait $$ci || status=1; wait $$tight || status=1; \
 	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight || status=1; exit $$status
 
-# RECORD OUTSIDE CI: THE CHAIN JUDGED AGAINST ONE UNBROKEN RUN, AT FF_HOT -70 %, WITH A RESTART AT EVERY CHECKPOINT
+# RECORD OUTSIDE CI: FF_HOT -70 %, WHICH CI'S CHAIN CONVERTS WITHOUT A STOP, RUN AS CI RUNS IT AND WITH A RESTART AT
+# EVERY CHECKPOINT, JUDGED AGAINST EACH OTHER
 conv-restarts: setup rtl layout
-	CONV_SEGMENT=1000 $(SIGNOFF) sim signoff/mocza.toml conv --corner ff_hot --at vin_frac=-0.7 \
-		--out build/signoff/conv-whole & \
-	whole=$$!; $(SIGNOFF) sim signoff/records/mocza_records.toml conv_every_checkpoint --corner ff_hot \
+	$(SIGNOFF) sim signoff/mocza.toml conv --corner ff_hot --at vin_frac=-0.7 \
+		--out build/signoff/conv-ci-ff & \
+	ci=$$!; $(SIGNOFF) sim signoff/records/mocza_records.toml conv_every_checkpoint --corner ff_hot \
 		--at vin_frac=-0.7 --out build/signoff/conv-restarts & \
-	restarts=$$!; status=0; wait $$whole || status=1; wait $$restarts || status=1; \
-	$(PYTHON) benches/same_record.py build/signoff/conv-whole build/signoff/conv-restarts || status=1; exit $$status
+	restarts=$$!; status=0; wait $$ci || status=1; wait $$restarts || status=1; \
+	$(PYTHON) benches/same_record.py build/signoff/conv-ci-ff build/signoff/conv-restarts || status=1; exit $$status
 
 # RECORD OUTSIDE CI: THE SECOND REVIEW'S S3, ONE CONVERSION AT TT WITH THE INPUT COMMON MODE AT 0.54 V AND AT 0.66 V
 icm-range: setup rtl layout

@@ -91,7 +91,7 @@ make check    # builds everything, runs the tests and the whole sign-off, prints
 
 `make conv VIN_FRAC=-0.7` converts another input; `make conv-ends` runs the conversions at +-0.79 V; `make conv-tight`
 runs one conversion at the CI deck's step control and at a tighter one (charge tolerance 1e-15, truncation tolerance
-1), and `make conv-restarts` one ff_hot conversion as one continuous run and with a restart at every checkpoint; both
+1), and `make conv-restarts` one ff_hot conversion as CI runs it and with a restart at every checkpoint; both
 judge the pair by `benches/same_record.py` (the same k and half bit, adder inputs within 50 uV at every strobe up to
 the first decision that differs, estimates within 25 ppm); `make offset-listing` lists each offset sample's DAC share and
 remainder; `make layout` draws int1; `make model` builds the real-number model, and `python3 model/run_model.py --vin-frac 0.05`

@@ -6,7 +6,7 @@ coarse SAR, run through the first integrator, finds the coarse code k, a half-LS
 LSBs wide, and a 1-bit second-order incremental delta-sigma modulator resolves the input inside it. A sinc^2 filter
 (D = 1024, N = 2048 fine cycles, first notch at 50 Hz) decimates the bitstream off chip, and a chopped pair of
 conversions with the input swapped removes the offset. The analog path is six leaf blocks of sg13_lv devices and
-cap_cmim capacitors (1,157 transistors); the control is synthesisable SystemVerilog.
+cap_cmim capacitors (1,055 transistors); the control is synthesisable SystemVerilog.
 
 ## Results against the specification
 
@@ -21,18 +21,18 @@ changes its line there and the figures that cite it.
 | int1_gain | >= 60 dB, 0/27/70 C | 66.71 dB worst (ss_cold, 70 C); 66.71 .. 71.27 dB | all | extracted | CI | met |
 | int1_gain_mismatch | >= 55 dB, 20 samples | 66.81 dB worst | ss_cold | extracted | CI | met |
 | int1_settle | <= 8 us | 7.77 us worst (ss_cold); 4.89 .. 7.77 us | all | extracted | CI | met |
-| conv_error_typical | <= 150 ppm | all three tt conversions stopped ("timestep too small"); CI0 read 1280 ppm (-70 %) and 1265 ppm (+5 %) on the earlier drawing of int1 | tt | extracted | CI, CI0 | not met |
-| conv_error | <= 400 ppm | 1 of 9 ran through: 39.7 ppm (ff_hot, -70 %); 8 stopped | all | extracted | CI | not met |
-| offset (unchopped, untrimmed) | +-250 uV, 20 samples | 39 of 40 within: -177.2 .. 166.7 uV (ss_cold, 19), -201.0 .. 191.4 uV (ff_hot, 20); ss_cold sample 6 stopped | ss_cold, ff_hot | extracted | CI | not met |
+| conv_error_typical | <= 150 ppm | 9.16 ppm (-70 %), 6.10 ppm (+5 %), 35.10 ppm (+60 %) | tt | extracted | CI2 | met |
+| conv_error | <= 400 ppm | 35.10 ppm worst (tt, +60 %); ss_cold 1.53, 6.10, 19.84 ppm; ff_hot 32.04, 1.53, 27.47 ppm (-70, +5, +60 %) | all | extracted | CI2 | met |
+| offset (unchopped, untrimmed) | +-250 uV, 20 samples | all 40 within: -158.6 .. 240.7 uV (ss_cold), -226.4 .. 245.2 uV (ff_hot) | ss_cold, ff_hot | extracted | CI2 | met |
 | noise | <= 3 uVrms, 27 and 70 C | 3.893 uVrms (27 C), 4.172 uVrms (70 C) | tt | model, .noise estimate | CI | not met |
 | inl | <= 400 ppm, 20 samples | 46.6 ppm worst; 7.9 .. 46.6 ppm | tt | model | CI | met |
-| power | <= 12 uW | no tt conversion ran through in CI; CI0: 4.93 uW (-70 %), 4.99 uW (+5 %) with the control's 0.80 uW bound; CI at ff_hot -70 %: 8.25 uW | tt | extracted | CI, CI0 | not met |
-| switch_settle | <= 10 ppm | 0.042 ppm | ss_cold | schematic | CI | met |
+| power | <= 12 uW | 4.96, 5.02, 4.98 uW (-70, +5, +60 %) with the control's 0.80 uW bound; ss_cold 3.42 .. 3.48 uW, ff_hot 8.03 .. 8.15 uW | tt | extracted | CI2 | met |
+| switch_settle | <= 10 ppm | 0.043 ppm | ss_cold | schematic | CI2 | met |
 | int1_stability | >= 60 deg | 63.8 deg worst | all | extracted | CI | met |
 | int2_stability | >= 60 deg | 92.0 deg worst | all | schematic | CI | met |
 | int2_cmfb | <= 25 mV | 4.95 mV worst (ff_hot) | all | schematic | CI | met |
 | bias_startup | <= 50 us, 1 us and 1 ms ramps | 0.98 us worst (ss_cold, 1 us ramp) | all | schematic | CI | met |
-| model_agreement | <= 100 ppm | 38.2 ppm (ff_hot, -70 %), the one conversion that ran through | all | model and extracted | CI | not met |
+| model_agreement | <= 100 ppm | 30.52 ppm worst (tt +60 %, ff_hot -70 %); 0 .. 30.52 ppm over the nine conversions | all | model and extracted | CI2 | met |
 | logic_bench | 0 failures | 0 | no corner | RTL around the model | CI | met |
 | logic_routed, logic_setup, logic_hold | 0 violations, slack >= 0 ns | 0 violations; setup 2.386 ns, hold 0.096 ns | slow and fast Liberty | OpenROAD flow | CI | met |
 | int1_gain_stretch | >= 72 dB | 66.71 dB worst | all | extracted | CI | stretch, missed |
@@ -42,8 +42,8 @@ The project's own rows, from the same runs:
 
 | Row | Limit | Figure | Corners | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| conv_decisions | 0 strobes over 2 mV decided wrong | 0 in all 752 strobes of the nine conversions up to their stops; 8 stopped | all | extracted | CI | not met |
-| conv_q_hold | Q held between strobes | 0 in the completed conversion; 1 and 2 strobes in the stopped ff_hot +5 % and +60 % (Q off the rail as STROBE fell) | all | extracted | CI | not met |
+| conv_decisions | 0 strobes over 2 mV decided wrong | 0 in all nine conversions (121 to 131 of 138 strobes judged in each) | all | extracted | CI2 | met |
+| conv_q_hold | Q held between strobes | 0 in all nine conversions | all | extracted | CI2 | met |
 | comp_offset | 3 sigma within +-5 mV | -4.29 .. 4.02 mV | tt | schematic | CI | met |
 | clkgen_gap, clkgen_gap_21 | 10 .. 50 ns | 14.7 ns (ff_hot) .. 35.4 ns (ss_cold) | all | schematic | CI | met |
 
@@ -51,6 +51,7 @@ Runs:
 
 | Run | Command | Corner | Date |
 |---|---|---|---|
+| CI2 | `.ci/run` on a clean clone with an empty HOME, commit CI_COMMIT: the conversions as chains of runs with restarts, the offset deck with a 10 fs first step, the DAC without its N-half inverters | all | 2026-12-21, started CI_TIME |
 | CI | `.ci/run` on a clean clone with an empty HOME (`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), commit 14add27 | all | 2026-12-21, started 02:32 |
 | CI0 | the same command on the design before the self-timed comparator and before int1's halves were drawn alike | all | 2026-12-20, started 21:00 |
 | M1 | `signoff sim signoff/mocza.toml model_inl --corner tt --samples 20 -j 1` | tt | 2026-12-21 |
@@ -59,10 +60,9 @@ Runs:
 | S1 | `signoff sim signoff/mocza.toml int1_stair --corner ss_cold` and `--corner tt` | ss_cold, tt | 2026-12-21 |
 | B1 | `signoff sim signoff/mocza.toml BENCH --corner tt` for clkgen_gaps, comp_decide (`--samples 0`), int2_loop, bias_startup (`--at ramp=1u`) | tt | 2026-12-21 |
 
-The conversion rows miss because eight of the nine CI conversions stopped with ngspice's "timestep too small"
-within tens of ns of a clock edge; their cause is not found (`signoff/pending`, `doc/failures.md`). The drawn int1's
-own offset of CI0 (about -1.0 mV at ss_cold and -3.2 mV at ff_hot) is gone with its halves drawn alike, and no strobe
-of CI was decided wrong. Noise misses on int1: its auto-zero level on Cc, times the integration's noise gain and taken
+Every conversion of CI2 finished: ngspice 45 still stopped with "timestep too small" 13 times in the nine
+conversions, and each stop was passed by a restart from a checkpoint (README, Results). No strobe was decided wrong,
+and Q held between strobes in all of them. Noise misses on int1: its auto-zero level on Cc, times the integration's noise gain and taken
 once for the auto-zero and once for the integration, is 140 uVrms of the 158 uVrms per integration at 27 C, where
 the plan gave int1 80 uVrms.
 
@@ -151,10 +151,10 @@ The published figures below are those of its Section V, Table I, and its Section
 | Second integrator | inverter, passive SC CMFB, 0.2 pF / 0.4 pF, 0.3 uA | the same, Cs2 = Ci2 = 0.4 pF (four 100 fF units each), 0.32 uA | Mocza's loop coefficients: int2's gain is 1, int1's is 2 (Ci = 3.2 pF), and the adder weighs int1 by 2/3 and int2 by 1/3 (second review, case 2) |
 | Comparator | two-stage preamplifier and dynamic latch | two-stage preamplifier, StrongARM latch with a self-timed reset, NOR latch holding Q | Q is held for the whole cycle, because the control takes it one gap after the strobe |
 | INL | 6 ppm (DEM) | 46.6 ppm worst (model, 20 samples) | no DEM |
-| Offset | 1 uV, chopped | unchopped -3.5 .. -0.73 mV (extracted); chopped not yet measured on transistors | the drawn int1's own offset (`doc/failures.md`); the chopped pair is there to remove it, which no transistor run shows yet |
+| Offset | 1 uV, chopped | unchopped -226.4 .. 245.2 uV over 40 mismatch samples (extracted, CI2); chopped not yet measured on transistors | no trim and no DEM: the DAC's unit mismatch (sigma 83.4 uV) and int1's share (41.2 uV at ss_cold, 71.3 uV at ff_hot), as the offset bench splits them in CI2; the chopped pair is there to remove it, which no transistor run shows yet |
 | Noise | 0.65 uVrms | 3.85 uVrms (model, .noise estimate) | smaller Cs and Cc; the specification asks for 3 uVrms |
-| Power | 6.3 uW (3.5 uA at 1.8 V) | 4.99 uW at tt with the control's bound | the lower supply |
-| SNR, FoM | 119.8 dB, 182.7 dB | 103.3 dB and 167.3 dB, computed from the noise at 27 C (M2) and the power (CI0) for a 0.8 V peak sine, Tconv = 40 ms | FoM = SNR + 10 log10(1 / (P 2 Tconv)), as in the paper; not a measured spectrum |
+| Power | 6.3 uW (3.5 uA at 1.8 V) | 5.02 uW at tt (+5 %, CI2) with the control's bound | the lower supply |
+| SNR, FoM | 119.8 dB, 182.7 dB | 103.3 dB and 167.3 dB, computed from the noise at 27 C (M2) and the power (CI2) for a 0.8 V peak sine, Tconv = 40 ms | FoM = SNR + 10 log10(1 / (P 2 Tconv)), as in the paper; not a measured spectrum |
 | Area | 0.375 mm^2 | int1 with its capacitors 0.157 mm^2; the rest not drawn | |
 
 ## Input common-mode range

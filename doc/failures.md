@@ -413,6 +413,9 @@ Figures from `python3 benches/logic_bench.py` (Icarus, the ideal analog path in 
   (accepted points are saved, so the print step sets nothing else). With the DAC before its select inverters were
   removed (2026-12-21 17:52 to 18:27 UTC, int1 extracted) all 40 samples ran, sample 6 at -16.46 uV and the other 39
   within 0.36 uV of the same rerun before the change; at reltol 3e-5 four samples moved by at most 0.16 uV.
+  With the DAC of commit bb77819 (no N-half inverters; its samples draw differently) all 40 samples ran again,
+  -158.6 .. 240.7 uV at ss_cold and -226.4 .. 245.2 uV at ff_hot (`signoff sim signoff/mocza.toml offset --corner
+  ss_cold,ff_hot --samples 20 -j 2`, 2026-12-21 from 21:17 UTC, int1 extracted): the row is met.
 - **The offset figure is good to about half a microvolt.** Step-control changes alone (step limit 200 ns or 2 us,
   trtol 50, reltol 3e-5) moved ss_cold samples 1 and 2 by 0.1 to 1.2 uV (2026-12-21, int1 extracted), against the
   +-250 uV limit; a deck change counts as leaving the figures alone when they move by less than that.
