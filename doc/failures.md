@@ -201,6 +201,16 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   evaluation against 10,611 and 190 s, and their adder inputs at the strobes stayed within 30 uV of a run at chgtol
   1e-15 and trtol 1, as the 200 ns deck's did. Not kept: a comb of breakpoints every 5 ns through the slow edges
   (2,017 iterations for the cycle) and `newtrunc` (no change).
+- **An unbroken run stopped where the chain had not.** ff_hot -70 % ran through as a chain of 16-cycle runs in conv9,
+  but as one run to the end (`CONV_SEGMENT=1000`, 2026-12-21 22:08 UTC, commit bb77819) it stopped at 1738.289 us
+  and passed by one restart; its record agreed with the chain's by `benches/same_record.py` (the same 138
+  decisions and estimate, adder inputs within 42.8 uV). A stop belongs to a run's history, so the review's "a
+  conversion that runs through" is the CI chain's, against which the forced restarts are judged (`make
+  conv-restarts`).
+- **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted): at
+  -0.79 V and +0.79 V the transistors read 112.92 and 135.80 ppm and the model 106.81 and 129.70 ppm from them, over
+  model_agreement's 100; int1 swung 1153 mV, against at most 1001 mV at the CI points, and at -0.79 V Q was not held
+  after the strobe at 136.72 us, in the coarse search. Not traced yet; the rows of the CI points are met.
 
 ## Control testbench and flow
 

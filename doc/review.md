@@ -17,7 +17,7 @@ and the CI run that landed with them (README).
 | R2 half unit in the N half | Closed | dac_charge (`signoff sim signoff/mocza.toml dac_charge` at each corner; no row runs it in CI), rerun on the DAC without its N-half inverters (2026-12-21 21:20 UTC, commit bb77819): HS = HI moves at most 2.8e-4 of a unit, HI alone +0.4999 .. +0.5004 unit and HS alone -0.5009 .. -0.4998 unit in each half, at tt, ss_cold and ff_hot. |
 | R3 int1 common-mode loop | Built; its 2048-cycle record is still to run | int1 has a passive switched-capacitor common-mode loop (four 1.6 pF capacitors) sized to hold 0.6 V +- 25 mV of input common mode within +-50 mV. conv prints int1's output common mode: in conv9 its peak from VCM during the 128 fine cycles read 27.7 to 90.9 mV, over the 50 mV it was sized for in four of the nine conversions (ss_cold 54.8, 90.9, 68.3 mV; ff_hot -70 % 61.4 mV). The 2048-cycle record at ss_cold and ff_hot is pending (int1_cm_record). |
 | R4 resets | Closed in the control | The control clears int1 in the PH1 of cycles 0 to 8 and holds int2 in reset until fine cycle 1, which the logic bench checks in every integration (0 failures, 2026-12-21); the logic fault, int2 let out of reset at the half-LSB step, gives 22. The conversions at -70 %, +5 % and +60 % of full scale run in CI and all finish (conv9: 1.53 to 35.10 ppm). |
-| R5 end ranges | Closed in the control and decimator; sweeps to come | The half unit centres the ranges at -0.5 .. 1.5 and 62.5 .. 64.5 (the logic bench at k = 0 and 63 with both half bits, +-0.795 V and +-0.8 V, `tests/test_decimate.py`, and the reader tests with a comparator stuck high and low, which give k = 63 with the top range and k = 0 with the bottom range). The model_inl sweep is pending; the +-0.79 V transistor conversions (`make conv-ends`) both stopped with "timestep too small" (pending row conv_ends). |
+| R5 end ranges | Closed in the control and decimator; sweeps to come | The half unit centres the ranges at -0.5 .. 1.5 and 62.5 .. 64.5 (the logic bench at k = 0 and 63 with both half bits, +-0.795 V and +-0.8 V, `tests/test_decimate.py`, and the reader tests with a comparator stuck high and low, which give k = 63 with the top range and k = 0 with the bottom range). `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted) converted both ends at tt without a stop: k = 0 half 0 at -0.79 V (112.92 ppm) and k = 63 half 1 at +0.79 V (135.80 ppm), 0 wrong decisions; but the model read 106.81 and 129.70 ppm from them (over model_agreement's 100) and Q was not held after one strobe (136.72 us) at -0.79 V; causes not traced (pending row conv_ends). |
 | R6 offset budget | Rows run; int1's share is over its budget | The offset bench counts one integration at zero input with all 130 units, the chopper and mismatch, and prints each sample's DAC share (from the units' own capacitances) and the remainder. `make offset-listing` (2026-12-20, `doc/offset_listing.md`): DAC share sigma 98.4 uV over the 20 seeds, int1's share 22.9 uV (ss_cold) and 43.8 uV (ff_hot), over the 20 uV budget; 2 of 40 samples over 250 uV, both sample 16, whose DAC share alone is 251.7 uV. |
 | R7 CI time | Missed; recorded | 1,055 transistors since the N-half inverters went (budget 2,500); conv9: 35.6 to 42.2 min of one core a conversion (W9). In the CI run 21:00 a conversion took 37 to 47 min of one core (171,000 to 215,000 Newton iterations at about 12 ms), against 10 min; an offset run 89 to 130 s against 1 min (50 to 93 s in `make offset-listing`); the whole CI 64 min and 359 core-minutes against 200 (README; pending rows conv_runtime, offset_runtime, ci_runtime). Earlier: 53 and 61 min a conversion in the CI run of 03:32. |
 | R8 model agreement | Closed | conv runs the model on the same conversion, from parameters it simulates itself at its corner, and prints model_diff_ppm. conv9: 0 to 30.52 ppm over the nine conversions, against 100. Met. |
@@ -25,7 +25,7 @@ and the CI run that landed with them (README).
 | R10 logic power | Closed | conv's power_uw adds the control's bound from a Yosys synthesis against the typical Liberty (368 cells; 0.80 uW in the tt conversion that ran through, 0.83 uW at ff_hot). |
 | S1 control edge | Fixed | The control's registers take the falling edge of PH1, so SEL, HS and HI change in the non-overlap gap before PH2 closes the reference switches (`tests/cases/events_*.txt`, generated for PH1). The logic bench fails any change of them more than 10 ns after PH1 falls, outside a reset. |
 | S2 comparator offset at the input | Fixed; the model part is pending | Ci = 3.2 pF and adder weights 2/3 and 1/3; comp_offset row: 3 sigma within -4.30 .. 4.15 mV at the comparator over 20 samples, under 5 mV at the input. Drawing the offset with clipping in model_inl comes with the model. |
-| S3 input common mode | Open | The common-mode loop was sized for 0.6 V +- 25 mV, and no bench runs another input common mode yet; a wider range needs larger capacitors or cancellation at the input. Listed in `signoff/pending`. |
+| S3 input common mode | Open | The common-mode loop was sized for 0.6 V +- 25 mV. `make icm-range` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted, tt +5 %) converted at 0.54 V and 0.66 V of input common mode with every conversion row met (21.36 and 13.73 ppm, model 22.89 and 15.26 ppm from them), but int1's output common mode peaked 137.5 and 117.9 mV from VCM in the 128 fine cycles, against the +-50 mV the loop was sized for; a wider range needs larger capacitors or cancellation at the input. Pending (icm_range). |
 | W1 decisions made by the solver | Closed in the circuit; the tight record did not finish | The comparator is self-timed: it resets about 10 ns after its first latch node falls, so it is no longer bistable at the PH1 edge, and its NOR output latch carries 200 fF a side, three times the charge that one solver step may get wrong unseen (doc/failures.md: decisions flipped while the strobe was high, Q flipped in one step; the done latch still flipped at 200 fF, W2). conv prints wrong_decisions, held at 0 by the own row conv_decisions. conv9: 0 wrong decisions in all nine conversions (121 to 131 judged strobes each); met. Decks of 12.6 cycles at tt (2026-12-20): the CI settings and chgtol 1e-15 with trtol 1 gave the same twelve decisions; `make conv-tight` (a whole conversion both ways) did not finish (R17). |
 | W2 Q not held through the reset | Closed | The comparator's latch resets long before the PH1 edge and the NOR latch holds Q (200 fF a side). In the CI run 02:32 Q left its rail in 3 strobes of the stopped ff_hot conversions, as STROBE fell: the done latch flipped in a 1.4 ns step that stepped over the end of the clock source's edge, and restarted the latch (read on the waveforms, doc/failures.md). The clock is now a PWL source whose edge corners are breakpoints; conv9: conv_q_hold 0 in all nine conversions. |
 | W3 conversions stop | Closed by W8 | Found and fixed: gear-2 losing its step at clock edges and trapezoidal ringing (damped trapezoidal steps, 1 ns clock edges), stiff source nodes (the input pins' pad capacitance, the clock's source, the comparator bench's strobe wire), the comparator's latches starting in their metastable middle (`.ic`). In the CI run 02:32 eight of nine conversions still stopped, each within tens of ns of a clock edge, with no trouble node named (doc/failures.md). Rerun by hand on 2026-12-21: no NaN at the stop, the same stop at every iteration limit and without the kit capacitor's series resistor, and every setting tried of the solver, the control's co-simulation and the kit's passive models moved the stops without removing them; decks without XSPICE stopped too (ngspice naming most often VREFP, the first free node of its list); every stop falls within 45 ns after a CLK edge, most as the next phase rises. Likely cause, read in ngspice 45 and not shown: its Newton loop keeps the solver's pivot order from the first time point and reorders only on a singular factorization; the sparse solver stopped too (doc/failures.md, the stops read at the solver). Stops still come (13 in conv9) and each is passed by a restart (W8). |
