@@ -26,12 +26,12 @@ The datasheet, with its main curves and a row-by-row comparison with the publish
 ## Results
 
 The figures below come from one run of the CI command on a clean clone with an empty HOME (`.ci/run`, which runs
-`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started CI_START on commit CI_COMMIT, called the CI run
+`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-21 22:45 UTC on commit 7c0b0b0, called the CI run
 below. int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench,
 the other five blocks from their schematics with estimated wire loads (kit `cparasitic`); rows marked "model" come
 from the real-number model with parameters that the same bench simulated. Each transistor conversion is a chain of
 ngspice runs with restarts from checkpoints (Departures below). The run ended SIGNOFF PASS for `int1.toml` and
-SIGNOFF OPEN for `mocza.toml` (everything that failed is in `signoff/pending`), exit 0, in CI_WALL min and CI_CORE
+SIGNOFF OPEN for `mocza.toml` (everything that failed is in `signoff/pending`), exit 0, in 68 min and 522
 core-minutes. (`signoff` labels the rows of mocza.toml "on the schematic" even where int1 is its extraction; the
 run folders' netlists hold the extracted int1.) The conversion and offset figures are also those of the same benches
 run before it on the same circuits (`signoff sim signoff/mocza.toml conv -j 9` and `offset --corner ss_cold,ff_hot
@@ -51,8 +51,8 @@ run before it on the same circuits (`signoff sim signoff/mocza.toml conv -j 9` a
 | switch_settle (<= 10 ppm) | 0.043 ppm | ss_cold | met |
 | offset (+-250 uV, 20 samples), extracted int1 | all 40 within: -158.6 .. 240.7 uV at ss_cold, -226.4 .. 245.2 uV at ff_hot | ss_cold, ff_hot | met |
 | noise (<= 3 uVrms), model | 3.89 uVrms at 27 C, 4.17 uVrms at 70 C | tt | not met (pending) |
-| inl (<= 400 ppm, 20 samples), model | 46.6 ppm worst (7.9 .. 46.6 ppm) | tt | met |
-| inl_stretch (<= 100 ppm), model | 46.6 ppm worst | tt | stretch, met |
+| inl (<= 400 ppm, 20 samples), model | 53.1 ppm worst (8.6 .. 53.1 ppm) | tt | met |
+| inl_stretch (<= 100 ppm), model | 53.1 ppm worst | tt | stretch, met |
 | conv_error_typical (<= 150 ppm) | 9.16 (-70 %), 6.10 (+5 %), 35.10 ppm (+60 %) | tt | met |
 | conv_error (<= 400 ppm) | 35.10 ppm worst (tt +60 %); ss_cold 1.53, 6.10, 19.84 ppm; ff_hot 32.04, 1.53, 27.47 ppm | all | met |
 | power (<= 12 uW) | 4.96 .. 5.02 uW (4.17 .. 4.22 uW analog, 0.80 uW the logic's bound); ss_cold 3.42 .. 3.48, ff_hot 8.03 .. 8.15 uW | tt | met |
@@ -72,9 +72,17 @@ Every conversion finished. Their chains, as conv prints them (`runs`, `restarts`
 | ss_cold | k = 9, stop at 566.4 us, 1 restart | k = 33, stop at 1621.1 us, 1 restart | k = 51, stops at 273.5, 390.7, 1621.1, 2080.1 and 2509.8 (twice) us, 6 restarts |
 | ff_hot | k = 9, no stop | k = 33, no stop | k = 51, stop at 1230.5 us, 1 restart |
 
+Records outside CI, on commit bb77819 with int1 extracted (2026-12-21 from 22:08 UTC; each stands in
+`signoff/pending` as it read): `make conv-ends` converted -0.79 V and +0.79 V at tt without a stop, 112.92 and 135.80
+ppm, but the model read 106.81 and 129.70 ppm from them (over model_agreement's 100) and Q was not held after one
+strobe at -0.79 V (conv_ends); `make icm-range` converted at 0.54 V and 0.66 V of input common mode with every
+conversion row met (21.36 and 13.73 ppm), while int1's output common mode peaked 137.5 and 117.9 mV from VCM
+(icm_range); `make conv-restarts` made every decision and the estimate of the CI chain with a restart at every
+checkpoint, but its adder inputs drifted up to 598.5 uV from the chain's, against 50 (conv_restarts); the tight
+conversion of `make conv-tight` took 2,940 s for its first 16 of 138 cycles and was stopped (conv_tight).
+
 Four planted faults are caught: int1's cascode biases left unswapped and int1's tap strips drawn without Via1 (both by
-int1's LVS), the half unit drawn at a whole unit's size (inl, model: 2,229 and 4,109 ppm in samples 1 and 2 at tt, on
-patched copies of the code before and after the model benches' run-time change, 2026-12-21), and int2 let out of
+int1's LVS), the half unit drawn at a whole unit's size (inl, model: 2,213 to 4,104 ppm over the 20 samples at tt in the CI run), and int2 let out of
 reset one cycle early in the control (logic_bench, 22 failures).
 
 Transistors, counted in the netlists: 1,055 in the converter (dac 732, int1 96, clkgen 68, comp 68, int2 63, bias 28),
@@ -106,12 +114,13 @@ the Icarus shim), Icarus Verilog, Yosys with read_slang, Verilator (lint), KLayo
 `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that all that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT` (`/opt/pdk`).
 
-Run times on this machine (8 cores). The CI run took CI_WALL min of wall time and CI_CORE core-minutes of user and
+Run times on this machine (8 cores). The CI run took 68 min (1:07:44) of wall time and 522 core-minutes of user and
 system time, against 100 minutes on eight cores and the 200 core-minutes that a 2-core machine gives CI; on 2 cores
-it would need about CI_TWO hours. The conversions set it. In conv9 (`signoff sim signoff/mocza.toml conv -j 9`,
-2026-12-21 21:16 to 22:07 UTC, commit bb77819, int1 extracted, nine runs on eight cores) a conversion took 35.6 to
-42.2 min of one core with its restarts (conv's `cpu_minutes`; 44 to 51 min of wall time), against the review's 25
-(aim 15) and R7's 10; the fastest, ff_hot -70 % without a stop, took 186,607 Newton iterations (22,642 accepted and
+it would need about 4.4 hours. The conversions set it: in the CI run each took 37.7 to 46.3 min of one core with its restarts (conv's
+`cpu_minutes`) and 47 to 59 min of wall time. In conv9 (`signoff sim signoff/mocza.toml conv -j 9`, 2026-12-21
+21:16 to 22:07 UTC, commit bb77819, int1 extracted, nine runs on eight cores), the same conversions with the same
+records, they took 35.6 to 42.2 min of one core (44 to 51 min of wall time), against the review's 25 (aim 15) and
+R7's 10; the fastest, ff_hot -70 % without a stop, took 186,607 Newton iterations (22,642 accepted and
 8,044 rejected points), and ss_cold +60 % with six restarts 311,279. To fit a 2-core machine a conversion would need
 under about 11 min of one core, a quarter to a third of these. A conversion also spends about 40 s simulating the
 model's parameters. An ff_hot offset sample took 52 to 68 s of wall time with eight runs on eight cores

@@ -25,7 +25,7 @@ changes its line there and the figures that cite it.
 | conv_error | <= 400 ppm | 35.10 ppm worst (tt, +60 %); ss_cold 1.53, 6.10, 19.84 ppm; ff_hot 32.04, 1.53, 27.47 ppm (-70, +5, +60 %) | all | extracted | CI2 | met |
 | offset (unchopped, untrimmed) | +-250 uV, 20 samples | all 40 within: -158.6 .. 240.7 uV (ss_cold), -226.4 .. 245.2 uV (ff_hot) | ss_cold, ff_hot | extracted | CI2 | met |
 | noise | <= 3 uVrms, 27 and 70 C | 3.893 uVrms (27 C), 4.172 uVrms (70 C) | tt | model, .noise estimate | CI | not met |
-| inl | <= 400 ppm, 20 samples | 46.6 ppm worst; 7.9 .. 46.6 ppm | tt | model | CI | met |
+| inl | <= 400 ppm, 20 samples | 53.1 ppm worst; 8.6 .. 53.1 ppm | tt | model | CI2 | met |
 | power | <= 12 uW | 4.96, 5.02, 4.98 uW (-70, +5, +60 %) with the control's 0.80 uW bound; ss_cold 3.42 .. 3.48 uW, ff_hot 8.03 .. 8.15 uW | tt | extracted | CI2 | met |
 | switch_settle | <= 10 ppm | 0.043 ppm | ss_cold | schematic | CI2 | met |
 | int1_stability | >= 60 deg | 63.8 deg worst | all | extracted | CI | met |
@@ -36,7 +36,7 @@ changes its line there and the figures that cite it.
 | logic_bench | 0 failures | 0 | no corner | RTL around the model | CI | met |
 | logic_routed, logic_setup, logic_hold | 0 violations, slack >= 0 ns | 0 violations; setup 2.386 ns, hold 0.096 ns | slow and fast Liberty | OpenROAD flow | CI | met |
 | int1_gain_stretch | >= 72 dB | 66.71 dB worst | all | extracted | CI | stretch, missed |
-| inl_stretch | <= 100 ppm | 46.6 ppm worst | tt | model | CI | stretch, met |
+| inl_stretch | <= 100 ppm | 53.1 ppm worst | tt | model | CI2 | stretch, met |
 
 The project's own rows, from the same runs:
 
@@ -51,7 +51,7 @@ Runs:
 
 | Run | Command | Corner | Date |
 |---|---|---|---|
-| CI2 | `.ci/run` on a clean clone with an empty HOME, commit CI_COMMIT: the conversions as chains of runs with restarts, the offset deck with a 10 fs first step, the DAC without its N-half inverters | all | 2026-12-21, started CI_TIME |
+| CI2 | `.ci/run` on a clean clone with an empty HOME, commit 7c0b0b0: the conversions as chains of runs with restarts, the offset deck with a 10 fs first step, the DAC without its N-half inverters | all | 2026-12-21, started 22:45 UTC |
 | CI | `.ci/run` on a clean clone with an empty HOME (`signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), commit 14add27 | all | 2026-12-21, started 02:32 |
 | CI0 | the same command on the design before the self-timed comparator and before int1's halves were drawn alike | all | 2026-12-20, started 21:00 |
 | M1 | `signoff sim signoff/mocza.toml model_inl --corner tt --samples 20 -j 1` | tt | 2026-12-21 |
@@ -91,10 +91,10 @@ reach held.
 
 The model with run M2's tt parameters and its noise off, as in a transistor transient, converts 79 inputs: at
 N = 128 unchopped (as conv runs the transistors) the error is quantisation, 4.6 ppm at most, and at N = 2048 with
-the chopped pair it is 0.012 ppm at most. The transistor points are those of run CI0
-(`doc/plots/data/conv_ci.txt`): the two tt conversions that ran through there, on the earlier drawing of int1, whose
-own offset of about -1 mV sets the gap to the model. In run CI only ff_hot -70 % ran through: 39.7 ppm, and the model
-of the same conversion 38.2 ppm from it.
+the chopped pair it is 0.012 ppm at most. The transistor points are the nine conversions of run CI2
+(`doc/plots/data/conv_ci.txt`), 1.53 to 35.10 ppm, N = 128 unchopped as conv runs them; the model of each
+conversion, with parameters simulated at its own corner, read 0 to 30.52 ppm from it. One decision more or less in
+128 fine cycles moves an estimate by up to about 25 ppm (design review R17), which is the size of those gaps.
 
 ### INL over mismatch samples
 
@@ -102,7 +102,8 @@ of the same conversion 38.2 ppm from it.
 
 Run M1: 20 samples at tt, each with its own unit capacitors and comparator offset drawn by the kit's mismatch
 models, 17 inputs including both ends and +-0.795 V, 2048 fine cycles and the chopped pair. INL is the distance from
-each sample's best straight line. The worst sample reads 46.6 ppm, under the stretch limit of 100 ppm.
+each sample's best straight line. The worst sample reads 46.6 ppm, under the stretch limit of 100 ppm. Run CI2,
+on the DAC without its N-half inverters, whose samples draw other mismatch, read 8.6 .. 53.1 ppm; the plot is M1's.
 
 ### Noise budget
 
@@ -120,10 +121,10 @@ are silent in transient, so every noise figure here is an estimate from `.noise`
 
 Each block's figure comes from its own bench at tt (runs S1 and B1): int1 with the bias from int1_stair's supply
 current less the bias's IB_INT2 and IB_COMP outputs (bias_startup, 99.9 nA each), int2 from int2_loop, the
-comparator from comp_decide, clkgen from clkgen_gaps. The total is conv's power_uw at +5 % in run CI0, which
-adds the control's bound from a Yosys synthesis against the typical Liberty; what the block benches leave of the
-total (DAC switches and their drivers, reference charge, and the difference between the benches' loads and the
-converter's) is 0.18 uW.
+comparator from comp_decide, clkgen from clkgen_gaps. The total is conv's power_uw at +5 % in run CI2 (5.02 uW),
+which adds the control's bound (0.80 uW) from a Yosys synthesis against the typical Liberty; what the block benches
+leave of the total (DAC switches and their drivers, reference charge, and the difference between the benches' loads
+and the converter's) is 0.21 uW.
 
 ### Layout of int1
 

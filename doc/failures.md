@@ -207,6 +207,18 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   decisions and estimate, adder inputs within 42.8 uV). A stop belongs to a run's history, so the review's "a
   conversion that runs through" is the CI chain's, against which the forced restarts are judged (`make
   conv-restarts`).
+- **A restart at every checkpoint moves the integrators (open).** `make conv-restarts`' forced run (ff_hot -70 %,
+  a restart at each of 138 checkpoints, 2026-12-21 22:08 UTC, commit bb77819, int1 extracted) made all 138 decisions
+  of the CI chain and the same estimate, but its adder inputs drifted away steadily from the first fine cycle, to
+  598.5 uV at the last strobes (median 263 uV), against R17's 50 uV. Rerun at one checkpoint (2026-12-22 00:02 UTC:
+  the forced run's deck from checkpoint 30 run on through checkpoint 31 to 32, against its restart at 31): after one
+  cycle the restart left int1's output 3.2 uV and int2's 2.6 uV off (differential); with a 10 ps first step in place
+  of 0.1 ns, 4.4 and 5.1 uV the other way. So the difference is the step control's error in the steps after a
+  restart, not a state lost in the checkpoint (checkpoint 31 itself matched the run through it exactly), and a
+  forced run repeats it the same way at every checkpoint, so it adds up instead of averaging out. The CI chain has
+  eight planned restarts and its stops' restarts; against the same conversion broken only by its one stop it stayed
+  within 42.8 uV. Not fixed: placing the checkpoint where int1 and int2 sit still, or tighter steps after a restart,
+  are the next tries.
 - **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted): at
   -0.79 V and +0.79 V the transistors read 112.92 and 135.80 ppm and the model 106.81 and 129.70 ppm from them, over
   model_agreement's 100; int1 swung 1153 mV, against at most 1001 mV at the CI points, and at -0.79 V Q was not held

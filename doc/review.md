@@ -33,8 +33,8 @@ and the CI run that landed with them (README).
 | W5 offset | Row met; int1's share over its budget | int1's halves are drawn alike (the cause of the extraction's offset, traced by balancing its wiring capacitors: doc/failures.md). CI run 02:32: 39 of 40 samples within +-250 uV (-177.2 .. 166.7 uV at ss_cold, -201.0 .. 191.4 uV at ff_hot); ss_cold sample 6 stopped on VREFP (W10). With the 10 fs first step and the present DAC every sample runs: -158.6 .. 240.7 uV at ss_cold and -226.4 .. 245.2 uV at ff_hot (`signoff sim signoff/mocza.toml offset --corner ss_cold,ff_hot --samples 20 -j 2`, 2026-12-21 from 21:17 UTC, and the CI run), met; int1's share 41.2 / 71.3 uV sigma in the same run against its 20 uV budget. Pending (int1_offset_budget). |
 | W6 main job fails | Closed by W11 | `make conv` runs the +5 % point at tt through the same deck; see W11. |
 | W7 two document folders | Closed | `docs/` folded into `doc/` (commit e356fc9). |
-| W8 stops are the solver's | Closed by the chain | `benches/conv.py` runs a conversion as a chain of ngspice runs with a checkpoint 2 us into every PH1, written from the saved node voltages when a run ends or stops, and restarts a stop from the newest checkpoint before it, one further back when the same stop comes again (three attempts a stop, thirty a conversion). conv9: all nine conversions finished, with 0, 0, 1 (ff_hot -70, +5, +60 %), 1, 1, 6 (ss_cold) and 0, 5, 1 (tt) restarts; every restart passed the check of the control's outputs and record against its checkpoint. The replay test (`tests/test_replay.py`, Icarus: the replayed control's outputs and record equal the live control's at checkpoints 5 and 70, and a wrong replay fails) and conv's tests of a missing or garbled checkpoint, a stop before the first checkpoint, a stop that three attempts do not pass and a replay that does not match (`tests/test_conv.py`) run in CI. Forced-restart validation: see R17. |
-| W9 run time | Missed; recorded | Where a cycle's iterations go (doc/failures.md, conversion run time W9): about half in the 10 ns after each CLK edge, a sixth in the slow edges 30 to 50 ns after, the rest in the flat phases. Kept: a 1 us step limit and the N half's units on the select lines (64 inverters fewer). conv9: 35.6 to 42.2 min of one core a conversion with its restarts (186,607 to 311,279 Newton iterations), against 25 (aim 15), and 44 to 51 min of wall time with nine runs on eight cores; a 2-core machine needs under about 11. An offset run about 100 s of one core, against 45 s. Pending conv_runtime, offset_runtime, ci_runtime, model_runtime, with the CI run's times in the README. |
+| W8 stops are the solver's | Closed by the chain; its forced-restart record misses (R17) | `benches/conv.py` runs a conversion as a chain of ngspice runs with a checkpoint 2 us into every PH1, written from the saved node voltages when a run ends or stops, and restarts a stop from the newest checkpoint before it, one further back when the same stop comes again (three attempts a stop, thirty a conversion). conv9: all nine conversions finished, with 0, 0, 1 (ff_hot -70, +5, +60 %), 1, 1, 6 (ss_cold) and 0, 5, 1 (tt) restarts; every restart passed the check of the control's outputs and record against its checkpoint. The replay test (`tests/test_replay.py`, Icarus: the replayed control's outputs and record equal the live control's at checkpoints 5 and 70, and a wrong replay fails) and conv's tests of a missing or garbled checkpoint, a stop before the first checkpoint, a stop that three attempts do not pass and a replay that does not match (`tests/test_conv.py`) run in CI. Forced-restart validation: not met, see R17. |
+| W9 run time | Missed; recorded | Where a cycle's iterations go (doc/failures.md, conversion run time W9): about half in the 10 ns after each CLK edge, a sixth in the slow edges 30 to 50 ns after, the rest in the flat phases. Kept: a 1 us step limit and the N half's units on the select lines (64 inverters fewer). conv9: 35.6 to 42.2 min of one core a conversion with its restarts (186,607 to 311,279 Newton iterations), against 25 (aim 15), and 44 to 51 min of wall time with nine runs on eight cores; the CI run: 37.7 to 46.3 min of one core, and the whole CI 68 min and 522 core-minutes; a 2-core machine needs under about 11. An offset run about 100 s of one core, against 45 s. Pending conv_runtime, offset_runtime, ci_runtime, model_runtime, with the CI run's times in the README. |
 | W10 offset sample that stopped | Closed | The stop fell in clkgen's slow edge, not at the rails; the offset bench now takes a 10 fs first step (`tran 1p`, doc/failures.md). On the DAC before its select inverters were removed all 40 samples ran and the other 39 moved by at most 0.36 uV (2026-12-21 17:52 to 18:27 UTC). With the present DAC, whose samples draw differently (ss_cold sample 1's DAC share 137.2 uV then, -149.1 uV now), all 40 samples ran: -158.6 .. 240.7 uV at ss_cold, -226.4 .. 245.2 uV at ff_hot (`signoff sim signoff/mocza.toml offset --corner ss_cold,ff_hot --samples 20 -j 2`, 2026-12-21 from 21:17 UTC, and the CI run). |
 | W11 main job fails | Closed | `make conv` runs `signoff sim signoff/mocza.toml conv --corner tt --at vin_frac=0.05`; that point of conv9 converted with 5 restarts (stops at 566.4, 752.0, 1230.5 and 1406.3 us, the third passed from one checkpoint further back): k = 33, half 1, 6.10 ppm, 40.6 min of one core, its restarts and run time printed. |
 | R11 stops on the solver's history | Closed | As W8: every conversion of conv9 and of the CI run finished, its restarts and stop times printed. |
@@ -43,5 +43,5 @@ and the CI run that landed with them (README).
 | R14 restart disturbing circuit and control | Closed | Checkpoints 2 us into PH1; the wrapper (`rtl/mocza_ctrl_cosim.sv`) holds its outputs at the checkpoint's values, replays the recorded inputs one a picosecond and takes its live pins after 10 ns of agreement; conv checks every restart's outputs and record against the checkpoint's. `tests/test_replay.py`; 0 mismatches in the 15 restarts of conv9. |
 | R15 Cc and the held noise | Open | With int1's redesign (next issue). |
 | R16 restarts that loop | Closed | A repeat goes one checkpoint further back (tt +5 % in conv9: the stop at 1230.50 us came again 1.3 ns later from checkpoint 62 and passed from 61); at most three attempts a stop and thirty a conversion; a stop before the first checkpoint restarts from time zero with another first step (`tests/test_conv.py`). |
-| R17 the chain judged by its record | See the records | `benches/same_record.py` judges two runs of one conversion by k, the half bit, the adder inputs up to the first differing decision and the estimates; `make conv-restarts` and `make conv-tight` use it (README, records). |
+| R17 the chain judged by its record | Open: the forced-restart record misses | `benches/same_record.py` judges two runs of one conversion by k, the half bit, the adder inputs up to the first differing decision and the estimates. `make conv-restarts` (2026-12-21 22:08 UTC, commit bb77819): ff_hot -70 % with a restart at every checkpoint against the CI chain: the same k, half bit, 138 decisions and estimate, but adder inputs up to 598.5 uV apart, against 50; each restart leaves the integrators 3 to 5 uV off after a cycle, by the step control after the restart, and a forced run repeats it 138 times (doc/failures.md). The CI chain against the same conversion broken only by its one stop: AGREE, within 42.8 uV. `make conv-tight` did not finish (its first 16 cycles took 2,940 s; pending conv_tight). Pending conv_restarts. |
 | R18 pauses disturb the latch | Closed | No pauses: every node is saved and the checkpoints are written from the saved values after a run ends or stops. conv_q_hold: 0 in all nine conversions of conv9. |
