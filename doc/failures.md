@@ -217,8 +217,10 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   restart, not a state lost in the checkpoint (checkpoint 31 itself matched the run through it exactly), and a
   forced run repeats it the same way at every checkpoint, so it adds up instead of averaging out. The CI chain has
   eight planned restarts and its stops' restarts; against the same conversion broken only by its one stop it stayed
-  within 42.8 uV. Not fixed: placing the checkpoint where int1 and int2 sit still, or tighter steps after a restart,
-  are the next tries.
+  within 42.8 uV. A probe for the next try (2026-12-22 00:20 UTC, the same decks): the run through checkpoint 31
+  with one more breakpoint moved int1 by 0.24 uV, while a restart 6 us into the same PH1 in place of 2 us left int1
+  0.87 uV and int2 0.39 uV off after the cycle, a quarter of the 2 us restart's. Not fixed: a later checkpoint
+  phase, or tighter steps after a restart, is the next try; 138 restarts at 0.9 uV could still add up past 50 uV.
 - **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted): at
   -0.79 V and +0.79 V the transistors read 112.92 and 135.80 ppm and the model 106.81 and 129.70 ppm from them, over
   model_agreement's 100; int1 swung 1153 mV, against at most 1001 mV at the CI points, and at -0.79 V Q was not held
