@@ -219,8 +219,10 @@ parameters simulated with int1 extracted; the other blocks stay schematics throu
   eight planned restarts and its stops' restarts; against the same conversion broken only by its one stop it stayed
   within 42.8 uV. A probe for the next try (2026-12-22 00:20 UTC, the same decks): the run through checkpoint 31
   with one more breakpoint moved int1 by 0.24 uV, while a restart 6 us into the same PH1 in place of 2 us left int1
-  0.87 uV and int2 0.39 uV off after the cycle, a quarter of the 2 us restart's. Not fixed: a later checkpoint
-  phase, or tighter steps after a restart, is the next try; 138 restarts at 0.9 uV could still add up past 50 uV.
+  0.87 uV and int2 0.39 uV off after the cycle, a quarter of the 2 us restart's, and with a 10 ps first step -0.14
+  and -0.89 uV, so there the sign no longer follows the first step; a restart with `uic` in place of the held
+  operating point left int1 568 uV off. Not fixed: a checkpoint later in PH1 is the next try, judged again by `make
+  conv-restarts`; 138 restarts at up to 0.9 uV could still add up past 50 uV.
 - **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted): at
   -0.79 V and +0.79 V the transistors read 112.92 and 135.80 ppm and the model 106.81 and 129.70 ppm from them, over
   model_agreement's 100; int1 swung 1153 mV, against at most 1001 mV at the CI points, and at -0.79 V Q was not held
