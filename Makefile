@@ -166,13 +166,18 @@ datasheet-plots: setup
 check: setup all test signoff
 
 # The configurations run side by side, each into its own log, so that int1's checks fill the cores that the
-# conversions leave; the logs are printed whole, one after the other.
+# conversions leave; the logs are printed whole, one after the other, then each conversion's chain (its restarts and
+# stops) and its decision and Q-hold counts, which signoff's log gives only as rows.
 signoff:
 	@mkdir -p build/signoff; pids=""; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		name=$$(basename $$config .toml); \
 		$(SIGNOFF) run -j $(JOBS) $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
 	status=0; for entry in $$pids; do wait $${entry%%:*} || status=1; done; \
 	for entry in $$pids; do echo "== signoff run $${entry#*:}"; cat build/signoff/$${entry#*:}.log; done; \
+	echo "== conversions' chains, as conv printed them"; for log in build/signoff/mocza/spec/conv/*/command.log; do \
+		[ -f "$$log" ] || { echo "no conversion log in build/signoff/mocza/spec/conv"; break; }; \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(runs|restarts|stop_[0-9]+_us|wrong_decisions|q_hold_errors) = ' $$log | tr '\n' ' ')"; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
