@@ -63,8 +63,9 @@ ccomp_p ADDP 0 75f
 ccomp_n ADDN 0 75f
 
 * SOLVER
-* the operating point's direct solve fails on its first iteration (clkgen's nodes float while every transistor is
-* off at zero bias) and ngspice falls back to gmin stepping: go there at once, 100 iterations fewer
+* the operating point's direct solve does not converge in its 100 iterations (every transistor starts off at zero
+* bias and clkgen's nodes float) and ngspice falls back to gmin stepping: go there at once (ss_cold sample 1:
+* 1,028 iterations against 1,129)
 .options klu noopiter
 .control
 save v(OUTP) v(OUTN)
