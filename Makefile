@@ -95,14 +95,19 @@ conv-tight: setup rtl layout
 	$(PYTHON) benches/same_record.py build/signoff/conv-ci build/signoff/conv-tight || status=1; exit $$status
 
 # RECORD OUTSIDE CI: FF_HOT -70 %, WHICH CI'S CHAIN CONVERTS WITHOUT A STOP, RUN AS CI RUNS IT AND WITH A RESTART AT
-# EVERY CHECKPOINT, JUDGED AGAINST EACH OTHER
+# EVERY CHECKPOINT, JUDGED AGAINST EACH OTHER (design review R17); and, as the floor that any other step history sets,
+# the same conversion unbroken with its checkpoints' breakpoints 3 us later, judged against CI's too (printed only)
 conv-restarts: setup rtl layout
 	$(SIGNOFF) sim signoff/mocza.toml conv --corner ff_hot --at vin_frac=-0.7 \
 		--out build/signoff/conv-ci-ff & \
 	ci=$$!; $(SIGNOFF) sim signoff/records/mocza_records.toml conv_every_checkpoint --corner ff_hot \
 		--at vin_frac=-0.7 --out build/signoff/conv-restarts & \
-	restarts=$$!; status=0; wait $$ci || status=1; wait $$restarts || status=1; \
-	$(PYTHON) benches/same_record.py build/signoff/conv-ci-ff build/signoff/conv-restarts || status=1; exit $$status
+	restarts=$$!; $(SIGNOFF) sim signoff/records/mocza_records.toml conv_late_marks --corner ff_hot \
+		--at vin_frac=-0.7 --out build/signoff/conv-late-marks & \
+	late=$$!; status=0; wait $$ci || status=1; wait $$restarts || status=1; wait $$late || status=1; \
+	$(PYTHON) benches/same_record.py build/signoff/conv-ci-ff build/signoff/conv-restarts || status=1; \
+	echo "step-history floor, not judged:"; \
+	$(PYTHON) benches/same_record.py build/signoff/conv-ci-ff build/signoff/conv-late-marks; exit $$status
 
 # RECORD OUTSIDE CI: THE SECOND REVIEW'S S3, ONE CONVERSION AT TT WITH THE INPUT COMMON MODE AT 0.54 V AND AT 0.66 V
 icm-range: setup rtl layout

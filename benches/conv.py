@@ -49,7 +49,8 @@ HOLD_MARGIN = 0.1                               # of the supply, from either rai
 
 # CHAIN OF RUNS
 # A checkpoint is taken 2 us into every PH1: Q has been taken, the reference switches are open and the control's
-# state holds until PH1 falls, so the glitch of a restart moves no charge that the sampling phase keeps.
+# state holds until PH1 falls. Without the hold below, a restart's high control lines dipped for about 3 ns and moved
+# the coarse cycles' adder inputs by up to 109 uV (doc/failures.md, restarts that moved the adder).
 CHECKPOINT_PHASE = 2e-6
 JOIN = 20e-9                                    # a restarted run's events count from here, after the bridges' start
 PASSED = 1e-6                                   # a restart that runs this far beyond a stop has passed it
@@ -59,6 +60,11 @@ FIRST_STEPS = ["100n", "70n", "50n"]            # print steps, which set the fir
 # A restart's first step (a tenth of its print step) must end before the control's delay: the co-simulation first
 # runs at the first accepted step, and outputs that it produced at time zero reach the nodes late after a longer one.
 RESTART_STEP = "1n"
+# The control's outputs reach the nodes only after its delay (every output reads zero before it), so a restarted run
+# would see each high control line dip for its first nanoseconds. A digital source, ORed into each line, holds the
+# checkpoint's levels from the operating point until HOLD, after the control's delay.
+CONTROL_DELAY = 1e-9
+HOLD = 1.5e-9
 SEGMENT = 16                                    # cycles of one run at most, so that no run keeps its pivots long
 
 
@@ -117,6 +123,7 @@ class Run:
     checkpoint: int | None
     end: float
     first_step: str = FIRST_STEPS[0]
+    levels: dict = field(default_factory=dict)     # each control line's bit at the checkpoint, for a restart
 
     @property
     def begin(self):
@@ -134,6 +141,7 @@ def deck(header, netlist, vin, run, vvp, tolerance="ci", common_mode=0.6):
     marks = [checkpoint_time(number) - begin for number in checkpoints_between(begin, run.end)]
     step = TOLERANCES[tolerance]
     pins = " ".join(DRIVEN[:64])
+    ors = "\n".join(f"Aor_{name} [d_{name} held_{name}] line_{name} held_or" for name in DRIVEN)
     if run.checkpoint is None:
         start_state = """* POWER-ON STATE: the comparator's latches start decided, Q low. Without it the operating point of the symmetric
 * latches is their metastable middle (Q and q_b at 0.59 V), which the first steps resolved at random and once not at
@@ -199,8 +207,12 @@ Xdut vdd 0 vinp vinn vrefp vrefn clk
 Abridge_in [rst_source chop_enable q ph1] [{" ".join(INPUTS)}] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1n fall_delay=1n
 Acontrol [{" ".join(INPUTS)}] [{" ".join(OUTPUTS)}] control
-.model control d_cosim simulation="ivlng" sim_args=[{arguments}] delay=1n
-Abridge_out [{" ".join("d_" + name for name in DRIVEN)}] [{" ".join(DRIVEN)}] bridge_out
+.model control d_cosim simulation="ivlng" sim_args=[{arguments}] delay={CONTROL_DELAY:.12g}
+Ahold [{" ".join("held_" + name for name in DRIVEN)}] hold
+.model hold d_source input_file="hold.txt"
+{ors}
+.model held_or d_or rise_delay=1e-12 fall_delay=1e-12
+Abridge_out [{" ".join("line_" + name for name in DRIVEN)}] [{" ".join(DRIVEN)}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise=2n t_fall=2n
 
 .control
@@ -216,6 +228,12 @@ eprint {" ".join(WATCHED)} > events.txt
 .endc
 .end
 """
+
+
+def hold_text(levels):
+    """The hold source's file: each control line at its checkpoint level from time zero to HOLD, then low."""
+    high = " ".join("1s" if levels.get(name) else "0s" for name in DRIVEN)
+    return f"0 {high}\n{HOLD:.12g} {' '.join('0s' for _ in DRIVEN)}\n"
 
 
 # READING A RUN
@@ -464,9 +482,11 @@ class Chain:
         state, replayed = None, []
         if run.checkpoint is not None:
             text, state, replayed = read_checkpoint(self.folder / "checkpoints", run.checkpoint, self.nodes)
+            run.levels = {name: state["d_" + name] for name in DRIVEN}
             (run_folder / "checkpoint.ic").write_text(text)
             (run_folder / "replay.txt").write_text(
                 (self.folder / "checkpoints" / f"checkpoint_{run.checkpoint}.replay").read_text())
+        (run_folder / "hold.txt").write_text(hold_text(run.levels))
         (run_folder / "conv.sp").write_text(self.write_deck(run))
         status, log = self.simulate(run, run_folder)
         result = outcome(log)
@@ -653,10 +673,11 @@ def average(moments, values, begin, end):
 
 
 def measures(waves, start, stop):
-    """Supply and reference currents averaged over the conversion, and int1's and int2's excursions in the fine cycles."""
+    """Supply and reference currents averaged over the conversion, and int1's and int2's excursions in the fine cycles:
+    from the first fine integration to the strobe that ends the last, before the next conversion's coarse search."""
     moments = waves["time"]
     found = {name: average(moments, waves[name], start, stop) for name in ("supply", "refp", "refn")}
-    fine = moments >= start + 8 * PERIOD
+    fine = (moments >= start + 8 * PERIOD) & (moments <= start + (8 + FINE) * PERIOD)
     if not np.any(fine):
         raise ValueError("the samples end before the fine cycles")
     int1_cm = (waves["int1p"] + waves["int1n"]) / 2 - waves["vcm"]
@@ -669,6 +690,7 @@ def measures(waves, start, stop):
 
 
 def main():
+    global CHECKPOINT_PHASE
     environment = os.environ
     try:
         header, netlist, folder = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], Path(environment["SIGNOFF_DIR"])
@@ -685,8 +707,14 @@ def main():
         segment = int(environment.get("CONV_SEGMENT", str(SEGMENT)))
         if segment < 1:
             raise ValueError(segment)
+        # a record's other checkpoint phase (make conv-restarts): the same conversion with other breakpoints
+        phase = float(environment.get("CONV_CHECKPOINT_PHASE", str(CHECKPOINT_PHASE)))
+        if not 0 < phase < PERIOD / 2 - 1e-7:
+            raise ValueError(phase)
     except ValueError as error:
-        sys.exit(f"conv: CONV_INPUT_CM or CONV_SEGMENT is not a voltage or a count of cycles: {error}")
+        sys.exit(f"conv: CONV_INPUT_CM, CONV_SEGMENT or CONV_CHECKPOINT_PHASE is not a voltage, a count of cycles or a "
+                 f"time inside PH1: {error}")
+    CHECKPOINT_PHASE = phase
     vvp = ROOT / "build" / "rtl" / f"mocza_ctrl_n{FINE}.vvp"
     built = subprocess.run(["make", "-s", "-C", str(ROOT), str(vvp.relative_to(ROOT))], capture_output=True, text=True)
     if built.returncode:
@@ -767,7 +795,7 @@ def main():
     print(f"sim_minutes = {minutes:.2f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
     (folder / "record.txt").write_text(
-        f"tolerance {tolerance}\nsegment {segment}\nrestarts {chain.restarts}\nk {conversion['k']}\n"
+        f"tolerance {tolerance}\nsegment {segment}\ncheckpoint_phase {CHECKPOINT_PHASE:.6g}\nrestarts {chain.restarts}\nk {conversion['k']}\n"
         f"half {conversion['half']}\nchop {conversion['chop']}\nbits {''.join(map(str, conversion['bits']))}\n"
         f"estimate {estimate:.12g}\nspan {span:.12g}\n")
     (folder / "strobes.txt").write_text(strobe_table(waves, rows, vdd))
