@@ -127,16 +127,48 @@ simulated with int1 extracted; the other blocks stay schematics throughout.
 - **A restart at every checkpoint moves the integrators (open).** `make conv-restarts`' forced run (ff_hot -70 %, a
   restart at each of 138 checkpoints, 2026-12-21 22:08 UTC, commit bb77819, int1 extracted) made all 138 decisions and
   the estimate of the CI chain, but its adder inputs drifted to 598.5 uV apart at the last strobes (median 263 uV),
-  against R17's 50 uV. Cause, from its deck rerun at checkpoint 31 (2026-12-22 00:02 UTC): one cycle on, the restart
-  left int1's output 3.2 uV and int2's 2.6 uV off the run through it (4.4 and 5.1 uV the other way with a 10 ps first
-  step), while the checkpoint matched exactly: the step control's error after a restart, repeated at every checkpoint,
-  adds up. The CI chain stayed within 42.8 uV of the conversion broken only by its one stop. Not fixed: a restart 6 us
-  into PH1 in place of 2 us left int1 0.87 uV off (2026-12-22 00:20 UTC), a quarter of the 2 us restart's, and -0.14
-  uV with the 10 ps first step (a restart with `uic` left it 568 uV off), and is the next try, judged again by `make conv-restarts`; 138 restarts at up to 0.9 uV could still add up past 50 uV.
+  against R17's 50 uV. One restart at checkpoint 31, rerun against a run through it, left int1 3.2 uV and int2 2.6 uV
+  off a cycle on (4.4 and 5.1 uV the other way with a 10 ps first step), while the checkpoint itself matched exactly.
+- **A restart's control lines dipped.** d_cosim's outputs read zero in the operating point and until its 1 ns delay,
+  and the bridges then ramp for 2 ns, so every high control line of a restarted run (SEL, HS, RST1, RST2) dipped for
+  about 3 ns. In 40-cycle probes of ff_hot -70 % with a restart every cycle against one unbroken run (2026-12-22 16:33
+  to 16:45 UTC, commit feb1161), the coarse strobes' adder inputs moved by up to 109 uV with checkpoints 2 us into
+  PH1, 84 uV at 6 us, 30 uV at 8 us and 56 uV at 9.2 us. Fixed: a digital source ORed into each line holds the
+  checkpoint's levels from the operating point to 1.5 ns (`benches/conv.py`, commit 4dab7be); a restart at checkpoint
+  5 kept SEL15 and RST1 at the supply throughout, and the same probe at 2 us moved the coarse strobes by at most 2.7 uV.
+  The whole forced run again (`make conv-restarts`, 2026-12-22 17:05 UTC, commit 4dab7be): all 138 decisions and the
+  estimate of the CI chain, adder inputs at most 285.4 uV apart (median 71.1 uV), against 598.5 uV before.
+- **Any other step history parts the adder inputs by hundreds of microvolts.** Three unbroken 40-cycle runs of ff_hot
+  -70 %, alike but for where the checkpoints' breakpoints fall (2, 5 and 8 us into PH1; 2026-12-22 16:45 UTC), made
+  the same 40 decisions and read adder inputs up to 38.3, 35.4 and 73.8 uV apart; in the whole conversion, the run
+  unbroken but for its three stops, with its breakpoints 3 us later (`make conv-restarts`' floor run, 2026-12-22 17:05
+  UTC, commit 4dab7be), made the CI chain's 138 decisions and estimate with adder inputs up to 468.0 uV apart (median
+  298.0 uV). The deck's step control (reltol 1e-3, trtol 7) leaves each cycle's charge a few microvolts off in a way
+  that depends on the steps taken, int1 keeps it and int2 integrates it, and with every decision the same nothing pulls
+  two runs together. R17's 50 uV over 138 strobes is thus missed by any two runs whose steps differ, with or without
+  restarts; the forced restarts (285.4 uV) part less than the moved breakpoints (468.0 uV). Not fixed: a tighter step
+  control would take several times a conversion's run time (the tight record took 7.4 times as long for 16 cycles);
+  pending conv_restarts.
 - **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted): at
   -0.79 V and +0.79 V the transistors read 112.92 and 135.80 ppm and the model 106.81 and 129.70 ppm from them, over
-  model_agreement's 100; int1 swung 1153 mV, against at most 1001 mV at the CI points, and at -0.79 V Q was not held
-  after the strobe at 136.72 us. Not traced yet; the rows of the CI points are met.
+  model_agreement's 100; at -0.79 V Q was not held after the strobe at 136.72 us. The -0.79 V conversion rerun
+  (`signoff sim signoff/mocza.toml conv --corner tt --at vin_frac=-0.9875`, 2026-12-22 16:35 UTC, commit feb1161) gave
+  the same figures. Its int1 swing of 1153 mV was the next conversion's first coarse trial (below). The model's
+  disagreement is not traced: the ends are the only conversions whose fine range takes the half unit (HS alone at
+  -0.79 V), and 181 uV at the input is 1.2 fC a cycle between the halves, 1.5 % of the two half units' 80 fC.
+- **Q flipped by the solver at -0.79 V (traced, not fixed).** In that rerun, 30 ns after CLK fell at 146.484 us, Q went
+  from 0 to 0.906 V and q_b from 1.2 to 0.148 V in one accepted step of 4.64 ns (146.5099 to 146.5146 us) across
+  clkgen's slow PH2 edge, while every other node of the comparator stayed in reset (latch nodes at 1.2 V, decided_p
+  and decided_n at 0): nothing drove the NOR latch, and the step's solution is its other state. The first run of that
+  conversion rerun to 147 us with a PWL breakpoint every 4 ns for 60 ns after each CLK fall held Q within 2 uV of
+  ground, at 1,859 accepted points against 1,223 and 14,524 Newton iterations against 11,161. Not fixed: a comb at
+  every edge would cost a third more a conversion, and the flip came in a coarse cycle, whose decisions were all right;
+  conv_ends keeps it.
+- **int1's excursions included the next conversion.** conv read int1's swing and common-mode peak from the first fine
+  cycle to the end of the run, 0.6 cycle after the last fine strobe, where the control has started the next
+  conversion's coarse search: at -0.79 V the swing of 1153 mV was int1's first coarse trial at 2705.1 to 2707.0 us,
+  and over the fine cycles alone it is 90.6 mV, the common-mode peak 8.2 mV against 23.7 mV. Fixed: the excursions end
+  at the last fine strobe (commit 4dab7be, `tests/test_conv.py`).
 
 ## Control testbench and flow
 
