@@ -50,7 +50,7 @@ HOLD_MARGIN = 0.1                               # of the supply, from either rai
 # CHAIN OF RUNS
 # A checkpoint is taken 2 us into every PH1: Q has been taken, the reference switches are open and the control's
 # state holds until PH1 falls. Without the hold below, a restart's high control lines dipped for about 3 ns and moved
-# the coarse cycles' adder inputs by up to 109 uV (doc/failures.md, restarts that moved the adder).
+# the coarse cycles' adder inputs by up to 109 uV (doc/failures.md, a restart's control lines dipped).
 CHECKPOINT_PHASE = 2e-6
 JOIN = 20e-9                                    # a restarted run's events count from here, after the bridges' start
 PASSED = 1e-6                                   # a restart that runs this far beyond a stop has passed it
@@ -66,6 +66,11 @@ RESTART_STEP = "1n"
 CONTROL_DELAY = 1e-9
 HOLD = 1.5e-9
 SEGMENT = 16                                    # cycles of one run at most, so that no run keeps its pivots long
+# Breakpoints every 5 ns from 10 to 60 ns after each fall of CLK, where clkgen's slow edge raises PH2 (its gap is 14.7
+# to 35.4 ns over the corners). With steps of 4.6 ns and more across that edge the solver took the comparator's NOR
+# latch to its other state with no decision, Q flipping 30 ns after CLK fell (doc/failures.md, Q flipped by the
+# solver); the breakpoints held Q in the runs that flipped, for 4 to 9 % more Newton iterations.
+EDGE_COMB = [(10 + 5 * i) * 1e-9 for i in range(11)]
 
 
 class ChainError(Exception):
@@ -101,6 +106,15 @@ def clock_pwl(begin, end):
         corners += [(fall, "{vdd}"), (fall + 1e-9, 0), (rise, 0), (rise + 1e-9, "{vdd}")]
     later = [(moment - begin, level) for moment, level in corners if begin < moment <= end + PERIOD]
     return "pwl(0 {vdd} " + " ".join(f"{moment:.12g} {level}" for moment, level in later) + ")"
+
+
+def comb_times(begin, end):
+    """The EDGE_COMB breakpoints after every CLK fall, as seen from a run that starts at begin."""
+    times = []
+    for number in range(int(begin // PERIOD), int(end // PERIOD) + 1):
+        fall = (number + 0.5) * PERIOD
+        times += [fall + offset - begin for offset in EDGE_COMB if begin < fall + offset < end]
+    return times
 
 
 def shifted_pwl(points, begin):
@@ -152,10 +166,10 @@ def deck(header, netlist, vin, run, vvp, tolerance="ci", common_mode=0.6):
         start_state = """* CHECKPOINT: every node that no source drives starts at its voltage there, held for the operating point
 .include "checkpoint.ic\""""
         arguments = '"./control.vvp", "+replay:replay.txt"'
-    mark_source = ""
-    if marks:
-        mark_source = ("* CHECKPOINT TIMES AS BREAKPOINTS, so that the saved values fall on them\n"
-                       "Vmark mark 0 pwl(0 0 " + " ".join(f"{t:.12g} 0" for t in marks) + ")\n")
+    # checkpoint times, so that the saved values fall on them, and the comb across clkgen's PH2 edge
+    breaks = sorted(set(round(t, 15) for t in marks + comb_times(begin, run.end)))
+    mark_source = ("* CHECKPOINT TIMES AND THE COMB ACROSS CLKGEN'S PH2 EDGE AS BREAKPOINTS\n"
+                   "Vmark mark 0 pwl(0 0 " + " ".join(f"{t:.12g} 0" for t in breaks) + ")\n") if breaks else ""
     return f"""* Mocza transistor conversion, run {run.index} from {begin:.9g} s to {run.end:.9g} s
 .include "{header}"
 .include "{netlist}"
@@ -795,7 +809,8 @@ def main():
     print(f"sim_minutes = {minutes:.2f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
     (folder / "record.txt").write_text(
-        f"tolerance {tolerance}\nsegment {segment}\ncheckpoint_phase {CHECKPOINT_PHASE:.6g}\nrestarts {chain.restarts}\nk {conversion['k']}\n"
+        f"tolerance {tolerance}\nsegment {segment}\ncheckpoint_phase {CHECKPOINT_PHASE:.6g}\nrestarts {chain.restarts}\n"
+        f"k {conversion['k']}\n"
         f"half {conversion['half']}\nchop {conversion['chop']}\nbits {''.join(map(str, conversion['bits']))}\n"
         f"estimate {estimate:.12g}\nspan {span:.12g}\n")
     (folder / "strobes.txt").write_text(strobe_table(waves, rows, vdd))

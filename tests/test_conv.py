@@ -196,6 +196,20 @@ class Sources(unittest.TestCase):
         bridge = next(line for line in text.splitlines() if line.startswith("Abridge_out"))
         self.assertTrue(bridge.startswith("Abridge_out [line_sel63 "))
 
+    def test_breakpoints_across_the_ph2_edge_and_at_checkpoints(self):
+        run = conv.Run(3, 4, conv.checkpoint_time(6), conv.RESTART_STEP)
+        text = conv.deck("header.spice", "cells.spice", 0.04, run, "control.vvp")
+        line = next(line for line in text.splitlines() if line.startswith("Vmark"))
+        words = line[line.index("pwl(") + 4:-1].split()
+        times = [float(t) for t in words[::2]]
+        self.assertTrue(all(a < b for a, b in zip(times, times[1:])))
+        begin = run.begin
+        # checkpoint 5 and, after each of the two CLK falls in the run, the eleven comb points from 10 to 60 ns
+        self.assertTrue(any(abs(t - (conv.checkpoint_time(5) - begin)) < 1e-14 for t in times))
+        for number in (4, 5):
+            fall = (number + 0.5) * PERIOD - begin
+            self.assertEqual(sum(1 for t in times if fall + 9e-9 < t < fall + 61e-9), len(conv.EDGE_COMB))
+
     def test_reset_from_a_checkpoint(self):
         points = [(0.0, 0), (2 * PERIOD, 0), (2 * PERIOD + 5e-9, "{vdd}")]
         self.assertEqual(conv.shifted_pwl(points, conv.checkpoint_time(3)), "{vdd}")

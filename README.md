@@ -177,7 +177,8 @@ core-minutes with the fault's rerun, against 10 (doc/failures.md). These misses 
   clock and timed sources shifted by the checkpoint's time; the control's co-simulation wrapper
   (`rtl/mocza_ctrl_cosim.sv`, simulation code) holds its outputs at the checkpoint's values, replays the recorded
   inputs one a picosecond and takes its live pins once they have settled, and the bench checks its outputs and record
-  against the checkpoint's after every restart. The clock is a PWL source whose every edge corner is a breakpoint.
+  against the checkpoint's after every restart. d_cosim's outputs read zero until its 1 ns delay, so a digital source
+  ORed into each control line holds the checkpoint's levels from the operating point to 1.5 ns. The clock is a PWL source whose every edge corner is a breakpoint.
 - The DAC's N-half units take the control's select lines directly and only the P half has an inverter a bit: a
   second inverter a bit took 12 % of a conversion's device evaluation and moved the adder inputs at the strobes by
   under 5 uV (64 inverters, 128 transistors fewer; review W9).
