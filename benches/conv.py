@@ -49,8 +49,9 @@ HOLD_MARGIN = 0.1                               # of the supply, from either rai
 
 # CHAIN OF RUNS
 # A checkpoint is taken 2 us into every PH1: Q has been taken, the reference switches are open and the control's
-# state holds until PH1 falls. Without the hold below, a restart's high control lines dipped for about 3 ns and moved
-# the coarse cycles' adder inputs by up to 109 uV (doc/failures.md, a restart's control lines dipped).
+# state holds until PH1 falls. A restart's high control lines still dip for about 3 ns, until the control's outputs
+# arrive, which moved the coarse cycles' adder inputs by up to 109 uV; holding them changed every run's steps and let
+# the solver flip Q (doc/failures.md, a restart's control lines dipped), so they are not held.
 CHECKPOINT_PHASE = 2e-6
 JOIN = 20e-9                                    # a restarted run's events count from here, after the bridges' start
 PASSED = 1e-6                                   # a restart that runs this far beyond a stop has passed it
@@ -60,17 +61,7 @@ FIRST_STEPS = ["100n", "70n", "50n"]            # print steps, which set the fir
 # A restart's first step (a tenth of its print step) must end before the control's delay: the co-simulation first
 # runs at the first accepted step, and outputs that it produced at time zero reach the nodes late after a longer one.
 RESTART_STEP = "1n"
-# The control's outputs reach the nodes only after its delay (every output reads zero before it), so a restarted run
-# would see each high control line dip for its first nanoseconds. A digital source, ORed into each line, holds the
-# checkpoint's levels from the operating point until HOLD, after the control's delay.
-CONTROL_DELAY = 1e-9
-HOLD = 1.5e-9
 SEGMENT = 16                                    # cycles of one run at most, so that no run keeps its pivots long
-# Breakpoints every 5 ns from 10 to 60 ns after each fall of CLK, where clkgen's slow edge raises PH2 (its gap is 14.7
-# to 35.4 ns over the corners). With steps of 4.6 ns and more across that edge the solver took the comparator's NOR
-# latch to its other state with no decision, Q flipping 30 ns after CLK fell (doc/failures.md, Q flipped by the
-# solver); the breakpoints held Q in the runs that flipped, for 4 to 9 % more Newton iterations.
-EDGE_COMB = [(10 + 5 * i) * 1e-9 for i in range(11)]
 
 
 class ChainError(Exception):
@@ -108,15 +99,6 @@ def clock_pwl(begin, end):
     return "pwl(0 {vdd} " + " ".join(f"{moment:.12g} {level}" for moment, level in later) + ")"
 
 
-def comb_times(begin, end):
-    """The EDGE_COMB breakpoints after every CLK fall, as seen from a run that starts at begin."""
-    times = []
-    for number in range(int(begin // PERIOD), int(end // PERIOD) + 1):
-        fall = (number + 0.5) * PERIOD
-        times += [fall + offset - begin for offset in EDGE_COMB if begin < fall + offset < end]
-    return times
-
-
 def shifted_pwl(points, begin):
     """A PWL source's points seen from a run that starts at begin; a constant once every corner has passed."""
     later = [(t - begin, v) for t, v in points if t > begin]
@@ -137,7 +119,6 @@ class Run:
     checkpoint: int | None
     end: float
     first_step: str = FIRST_STEPS[0]
-    levels: dict = field(default_factory=dict)     # each control line's bit at the checkpoint, for a restart
 
     @property
     def begin(self):
@@ -155,7 +136,6 @@ def deck(header, netlist, vin, run, vvp, tolerance="ci", common_mode=0.6):
     marks = [checkpoint_time(number) - begin for number in checkpoints_between(begin, run.end)]
     step = TOLERANCES[tolerance]
     pins = " ".join(DRIVEN[:64])
-    ors = "\n".join(f"Aor_{name} [d_{name} held_{name}] line_{name} held_or" for name in DRIVEN)
     if run.checkpoint is None:
         start_state = """* POWER-ON STATE: the comparator's latches start decided, Q low. Without it the operating point of the symmetric
 * latches is their metastable middle (Q and q_b at 0.59 V), which the first steps resolved at random and once not at
@@ -166,10 +146,10 @@ def deck(header, netlist, vin, run, vvp, tolerance="ci", common_mode=0.6):
         start_state = """* CHECKPOINT: every node that no source drives starts at its voltage there, held for the operating point
 .include "checkpoint.ic\""""
         arguments = '"./control.vvp", "+replay:replay.txt"'
-    # checkpoint times, so that the saved values fall on them, and the comb across clkgen's PH2 edge
-    breaks = sorted(set(round(t, 15) for t in marks + comb_times(begin, run.end)))
-    mark_source = ("* CHECKPOINT TIMES AND THE COMB ACROSS CLKGEN'S PH2 EDGE AS BREAKPOINTS\n"
-                   "Vmark mark 0 pwl(0 0 " + " ".join(f"{t:.12g} 0" for t in breaks) + ")\n") if breaks else ""
+    mark_source = ""
+    if marks:
+        mark_source = ("* CHECKPOINT TIMES AS BREAKPOINTS, so that the saved values fall on them\n"
+                       "Vmark mark 0 pwl(0 0 " + " ".join(f"{t:.12g} 0" for t in marks) + ")\n")
     return f"""* Mocza transistor conversion, run {run.index} from {begin:.9g} s to {run.end:.9g} s
 .include "{header}"
 .include "{netlist}"
@@ -221,12 +201,8 @@ Xdut vdd 0 vinp vinn vrefp vrefn clk
 Abridge_in [rst_source chop_enable q ph1] [{" ".join(INPUTS)}] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1n fall_delay=1n
 Acontrol [{" ".join(INPUTS)}] [{" ".join(OUTPUTS)}] control
-.model control d_cosim simulation="ivlng" sim_args=[{arguments}] delay={CONTROL_DELAY:.12g}
-Ahold [{" ".join("held_" + name for name in DRIVEN)}] hold
-.model hold d_source input_file="hold.txt"
-{ors}
-.model held_or d_or rise_delay=1e-12 fall_delay=1e-12
-Abridge_out [{" ".join("line_" + name for name in DRIVEN)}] [{" ".join(DRIVEN)}] bridge_out
+.model control d_cosim simulation="ivlng" sim_args=[{arguments}] delay=1n
+Abridge_out [{" ".join("d_" + name for name in DRIVEN)}] [{" ".join(DRIVEN)}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise=2n t_fall=2n
 
 .control
@@ -242,12 +218,6 @@ eprint {" ".join(WATCHED)} > events.txt
 .endc
 .end
 """
-
-
-def hold_text(levels):
-    """The hold source's file: each control line at its checkpoint level from time zero to HOLD, then low."""
-    high = " ".join("1s" if levels.get(name) else "0s" for name in DRIVEN)
-    return f"0 {high}\n{HOLD:.12g} {' '.join('0s' for _ in DRIVEN)}\n"
 
 
 # READING A RUN
@@ -496,11 +466,9 @@ class Chain:
         state, replayed = None, []
         if run.checkpoint is not None:
             text, state, replayed = read_checkpoint(self.folder / "checkpoints", run.checkpoint, self.nodes)
-            run.levels = {name: state["d_" + name] for name in DRIVEN}
             (run_folder / "checkpoint.ic").write_text(text)
             (run_folder / "replay.txt").write_text(
                 (self.folder / "checkpoints" / f"checkpoint_{run.checkpoint}.replay").read_text())
-        (run_folder / "hold.txt").write_text(hold_text(run.levels))
         (run_folder / "conv.sp").write_text(self.write_deck(run))
         status, log = self.simulate(run, run_folder)
         result = outcome(log)

@@ -177,39 +177,6 @@ class Sources(unittest.TestCase):
                     if moment >= 0:
                         self.assertAlmostEqual(self.level(text, moment), expected, places=6, msg=(begin, cycle, phase))
 
-    def test_hold_from_a_checkpoint(self):
-        # a restarted run's high control lines are held from its operating point until after the control's delay
-        lines = conv.hold_text({"sel5": 1, "hs": 1}).splitlines()
-        self.assertEqual(len(lines), 2)
-        first, second = lines[0].split(), lines[1].split()
-        self.assertEqual(float(first[0]), 0.0)
-        self.assertGreater(float(second[0]), conv.CONTROL_DELAY)
-        held = {name for name, word in zip(conv.DRIVEN, first[1:]) if word == "1s"}
-        self.assertEqual(held, {"sel5", "hs"})
-        self.assertEqual(set(second[1:]), {"0s"})
-
-    def test_deck_takes_the_hold(self):
-        run = conv.Run(3, 4, conv.checkpoint_time(5), conv.RESTART_STEP)
-        text = conv.deck("header.spice", "cells.spice", 0.04, run, "control.vvp")
-        self.assertIn('d_source input_file="hold.txt"', text)
-        self.assertEqual(text.count(" held_or\n"), len(conv.DRIVEN))
-        bridge = next(line for line in text.splitlines() if line.startswith("Abridge_out"))
-        self.assertTrue(bridge.startswith("Abridge_out [line_sel63 "))
-
-    def test_breakpoints_across_the_ph2_edge_and_at_checkpoints(self):
-        run = conv.Run(3, 4, conv.checkpoint_time(6), conv.RESTART_STEP)
-        text = conv.deck("header.spice", "cells.spice", 0.04, run, "control.vvp")
-        line = next(line for line in text.splitlines() if line.startswith("Vmark"))
-        words = line[line.index("pwl(") + 4:-1].split()
-        times = [float(t) for t in words[::2]]
-        self.assertTrue(all(a < b for a, b in zip(times, times[1:])))
-        begin = run.begin
-        # checkpoint 5 and, after each of the two CLK falls in the run, the eleven comb points from 10 to 60 ns
-        self.assertTrue(any(abs(t - (conv.checkpoint_time(5) - begin)) < 1e-14 for t in times))
-        for number in (4, 5):
-            fall = (number + 0.5) * PERIOD - begin
-            self.assertEqual(sum(1 for t in times if fall + 9e-9 < t < fall + 61e-9), len(conv.EDGE_COMB))
-
     def test_reset_from_a_checkpoint(self):
         points = [(0.0, 0), (2 * PERIOD, 0), (2 * PERIOD + 5e-9, "{vdd}")]
         self.assertEqual(conv.shifted_pwl(points, conv.checkpoint_time(3)), "{vdd}")
@@ -279,18 +246,6 @@ class Chain(unittest.TestCase):
         self.assertEqual(spice.starts[:7], [None, 1, 2, 3, 4, 3, 5])
         self.assertAlmostEqual(spice.ends[5], conv.checkpoint_time(5), delta=1e-12)
         self.joined(chain)
-
-    def test_a_restart_holds_the_checkpoint_levels(self):
-        spice = FakeSpice({95e-6: 1})
-        chain = self.chain(spice)
-        chain.run()
-        # run 1 restarted from checkpoint 4: its hold file carries the control's lines as they were there
-        state = FakeSpice.outputs(conv.checkpoint_time(4))
-        words = (self.path / "run_01" / "hold.txt").read_text().splitlines()[0].split()[1:]
-        self.assertEqual(words, ["1s" if state["d_" + name] else "0s" for name in conv.DRIVEN])
-        self.assertIn("1s", words)
-        # a run from time zero holds nothing
-        self.assertNotIn("1s", (self.path / "run_00" / "hold.txt").read_text())
 
     def test_a_replay_that_does_not_match(self):
         spice = FakeSpice({95e-6: 1}, wrong_replay=True)
@@ -387,7 +342,6 @@ class FakeSpice:
         falls = int((moment + 1e-12 + PERIOD / 2) // PERIOD)
         values = {name: 0 for name in conv.OUTPUTS}
         values["d_fbit"], values["d_live"] = falls % 2, 1
-        values["d_sel5"], values["d_hs"] = 1, falls % 2
         return values
 
     def __call__(self, run, folder):
