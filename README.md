@@ -27,7 +27,8 @@ The datasheet, with its main curves and a row-by-row comparison with the publish
 
 The figures below come from one run of the CI command on a clean clone with an empty HOME (`.ci/run`, which runs
 `signoff run` on `signoff/int1.toml` and `signoff/mocza.toml`), started 2026-12-21 22:45 UTC on commit 7c0b0b0, called the CI run
-below. int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench,
+below; the CI run of 2026-12-22 19:20 UTC on commit 74c7a14 (whose conversion deck is the same) gave every figure
+of the table again to the digit, on a faster machine. int1 is simulated from its extracted layout (Magic's capacitance extraction through `signoff`) in every bench,
 the other five blocks from their schematics with estimated wire loads (kit `cparasitic`); rows marked "model" come
 from the real-number model with parameters that the same bench simulated. Each transistor conversion is a chain of
 ngspice runs with restarts from checkpoints (Departures below). The run ended SIGNOFF PASS for `int1.toml` and
@@ -78,7 +79,10 @@ ppm, but the model read 106.81 and 129.70 ppm from them (over model_agreement's 
 strobe at -0.79 V (conv_ends); `make icm-range` converted at 0.54 V and 0.66 V of input common mode with every
 conversion row met (21.36 and 13.73 ppm), while int1's output common mode peaked 137.5 and 117.9 mV from VCM
 (icm_range); `make conv-restarts` made every decision and the estimate of the CI chain with a restart at every
-checkpoint, but its adder inputs drifted up to 598.5 uV from the chain's, against 50 (conv_restarts); the tight
+checkpoint, but its adder inputs drifted up to 598.5 uV from the chain's, against 50, and the same conversion unbroken
+with its breakpoints 3 us later drifted up to 468.0 uV from it (2026-12-22 17:05 UTC, both on commit 4dab7be), so any change of the steps misses the
+50 uV (conv_restarts); the solver can flip the comparator's output latch, or leave it at its middle, in runs whose
+steps differ from CI's (q_latch_solver, doc/failures.md); the tight
 conversion of `make conv-tight` took 2,940 s for its first 16 of 138 cycles and was stopped (conv_tight).
 
 Four planted faults are caught: int1's cascode biases left unswapped and int1's tap strips drawn without Via1 (both by
@@ -114,7 +118,11 @@ the Icarus shim), Icarus Verilog, Yosys with read_slang, Verilator (lint), KLayo
 `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that all that failed is listed in `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT` (`/opt/pdk`).
 
-Run times on this machine (8 cores). The CI run took 68 min (1:07:44) of wall time and 522 core-minutes of user and
+Run times (8 cores). The latest CI run (2026-12-22 19:20 UTC, commit 74c7a14, on a clean clone with an empty HOME)
+took 37 min (37:23) of wall time and 289 core-minutes of user and system time (17,242.6 s and 82.9 s), its nine
+conversions 21.6 to 26.0 min of one core each with their restarts (ss_cold +60 % and tt +5 % over 25, with 6 and 5
+restarts), on a machine faster than the one below, where the same benches took nearly twice as long. The CI run of
+2026-12-21 22:45 took 68 min (1:07:44) of wall time and 522 core-minutes of user and
 system time, against 100 minutes on eight cores and the 200 core-minutes that a 2-core machine gives CI; on 2 cores
 it would need about 4.4 hours. The conversions set it: in the CI run each took 37.7 to 46.3 min of one core with its restarts (conv's
 `cpu_minutes`) and 47 to 59 min of wall time. In conv9 (`signoff sim signoff/mocza.toml conv -j 9`, 2026-12-21
@@ -177,8 +185,7 @@ core-minutes with the fault's rerun, against 10 (doc/failures.md). These misses 
   clock and timed sources shifted by the checkpoint's time; the control's co-simulation wrapper
   (`rtl/mocza_ctrl_cosim.sv`, simulation code) holds its outputs at the checkpoint's values, replays the recorded
   inputs one a picosecond and takes its live pins once they have settled, and the bench checks its outputs and record
-  against the checkpoint's after every restart. d_cosim's outputs read zero until its 1 ns delay, so a digital source
-  ORed into each control line holds the checkpoint's levels from the operating point to 1.5 ns. The clock is a PWL source whose every edge corner is a breakpoint.
+  against the checkpoint's after every restart. The clock is a PWL source whose every edge corner is a breakpoint.
 - The DAC's N-half units take the control's select lines directly and only the P half has an inverter a bit: a
   second inverter a bit took 12 % of a conversion's device evaluation and moved the adder inputs at the strobes by
   under 5 uV (64 inverters, 128 transistors fewer; review W9).

@@ -163,10 +163,13 @@ The published figures below are those of its Section V, Table I, and its Section
 The CI benches and conversions drive the input at a common mode of 0.6 V, the references' mid-point. int1's
 common-mode loop (four 1.6 pF capacitors) was sized to hold its output common mode within +-50 mV over 2048 cycles
 for an input common mode of 0.6 V +- 25 mV. In the nine conversions of CI2 int1's output common mode peaked 27.7 to
-90.9 mV from VCM in the 128 fine cycles, over 50 mV in four of them (the three at ss_cold and ff_hot -70 %;
+90.9 mV from VCM in the 128 fine cycles (27.7 to 90.9 mV again when read over the fine cycles alone, in the CI
+run of 2026-12-22 19:20 UTC), over 50 mV in four of them (the three at ss_cold and ff_hot -70 %;
 `doc/review.md`, R3). `make icm-range`, one conversion at tt and +5 % with the input common mode at 0.54 V and at 0.66 V (2026-12-21
 22:08 UTC, the circuits of CI2), met every conversion row at both (21.36 and 13.73 ppm, k = 33 as at 0.6 V, every
-strobe over 2 mV decided right), but int1's output common mode peaked 137.5 and 117.9 mV from VCM. The 2048-cycle
+strobe over 2 mV decided right), but int1's output common mode peaked 137.5 and 117.9 mV from VCM (read to the end
+of the run; over the fine cycles alone, in the same conversions with the restarts' control lines held, 138.3 and
+118.0 mV, 2026-12-22 17:15 UTC). The 2048-cycle
 record of int1 and the DAC at ss_cold and ff_hot (about 10 hours of one core) has not been run. Until it is, the
 input common mode is specified at 0.6 V only.
 

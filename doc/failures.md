@@ -129,15 +129,17 @@ simulated with int1 extracted; the other blocks stay schematics throughout.
   the estimate of the CI chain, but its adder inputs drifted to 598.5 uV apart at the last strobes (median 263 uV),
   against R17's 50 uV. One restart at checkpoint 31, rerun against a run through it, left int1 3.2 uV and int2 2.6 uV
   off a cycle on (4.4 and 5.1 uV the other way with a 10 ps first step), while the checkpoint itself matched exactly.
-- **A restart's control lines dipped.** d_cosim's outputs read zero in the operating point and until its 1 ns delay,
-  and the bridges then ramp for 2 ns, so every high control line of a restarted run (SEL, HS, RST1, RST2) dipped for
-  about 3 ns. In 40-cycle probes of ff_hot -70 % with a restart every cycle against one unbroken run (2026-12-22 16:33
-  to 16:45 UTC, commit feb1161), the coarse strobes' adder inputs moved by up to 109 uV with checkpoints 2 us into
-  PH1, 84 uV at 6 us, 30 uV at 8 us and 56 uV at 9.2 us. Fixed: a digital source ORed into each line holds the
-  checkpoint's levels from the operating point to 1.5 ns (`benches/conv.py`, commit 4dab7be); a restart at checkpoint
-  5 kept SEL15 and RST1 at the supply throughout, and the same probe at 2 us moved the coarse strobes by at most 2.7 uV.
-  The whole forced run again (`make conv-restarts`, 2026-12-22 17:05 UTC, commit 4dab7be): all 138 decisions and the
-  estimate of the CI chain, adder inputs at most 285.4 uV apart (median 71.1 uV), against 598.5 uV before.
+- **A restart's control lines dipped (held, then taken back).** d_cosim's outputs read zero in the operating point
+  and until its 1 ns delay, and the bridges then ramp for 2 ns, so every high control line of a restarted run (SEL, HS,
+  RST1, RST2) dips for about 3 ns. In 40-cycle probes of ff_hot -70 % with a restart every cycle against one unbroken
+  run (2026-12-22 16:33 to 16:45 UTC, commit feb1161), the coarse strobes' adder inputs moved by up to 109 uV with
+  checkpoints 2 us into PH1, 84 uV at 6 us, 30 uV at 8 us and 56 uV at 9.2 us. A digital source ORed into each line,
+  holding the checkpoint's levels from the operating point to 1.5 ns (commit 4dab7be), kept SEL15 and RST1 at the
+  supply through a restart, cut the coarse strobes' moves to at most 2.7 uV, and the whole forced run of `make
+  conv-restarts` (2026-12-22 17:05 UTC) made all 138 decisions and the estimate of the CI chain with adder inputs at
+  most 285.4 uV apart (median 71.1 uV) against 598.5 uV. But its 1 ps gates changed every run's steps, and in the CI
+  run of that commit the solver flipped Q in three tt conversions (Q flipped by the solver, below), so it was taken
+  back (commit 74c7a14); the lines dip as before.
 - **Any other step history parts the adder inputs by hundreds of microvolts.** Three unbroken 40-cycle runs of ff_hot
   -70 %, alike but for where the checkpoints' breakpoints fall (2, 5 and 8 us into PH1; 2026-12-22 16:45 UTC), made
   the same 40 decisions and read adder inputs up to 38.3, 35.4 and 73.8 uV apart; in the whole conversion, the run
@@ -146,7 +148,7 @@ simulated with int1 extracted; the other blocks stay schematics throughout.
   298.0 uV). The deck's step control (reltol 1e-3, trtol 7) leaves each cycle's charge a few microvolts off in a way
   that depends on the steps taken, int1 keeps it and int2 integrates it, and with every decision the same nothing pulls
   two runs together. R17's 50 uV over 138 strobes is thus missed by any two runs whose steps differ, with or without
-  restarts; the forced restarts (285.4 uV) part less than the moved breakpoints (468.0 uV). Not fixed: a tighter step
+  restarts; the forced restarts with the lines held (285.4 uV) parted less than the moved breakpoints (468.0 uV). Not fixed: a tighter step
   control would take several times a conversion's run time (the tight record took 7.4 times as long for 16 cycles);
   pending conv_restarts.
 - **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted): at
@@ -156,14 +158,22 @@ simulated with int1 extracted; the other blocks stay schematics throughout.
   the same figures. Its int1 swing of 1153 mV was the next conversion's first coarse trial (below). The model's
   disagreement is not traced: the ends are the only conversions whose fine range takes the half unit (HS alone at
   -0.79 V), and 181 uV at the input is 1.2 fC a cycle between the halves, 1.5 % of the two half units' 80 fC.
-- **Q flipped by the solver at -0.79 V (traced, not fixed).** In that rerun, 30 ns after CLK fell at 146.484 us, Q went
+- **Q flipped or stalled by the solver (open).** In the -0.79 V rerun, 30 ns after CLK fell at 146.484 us, Q went
   from 0 to 0.906 V and q_b from 1.2 to 0.148 V in one accepted step of 4.64 ns (146.5099 to 146.5146 us) across
-  clkgen's slow PH2 edge, while every other node of the comparator stayed in reset (latch nodes at 1.2 V, decided_p
-  and decided_n at 0): nothing drove the NOR latch, and the step's solution is its other state. The first run of that
-  conversion rerun to 147 us with a PWL breakpoint every 4 ns for 60 ns after each CLK fall held Q within 2 uV of
-  ground, at 1,859 accepted points against 1,223 and 14,524 Newton iterations against 11,161. Not fixed: a comb at
-  every edge would cost a third more a conversion, and the flip came in a coarse cycle, whose decisions were all right;
-  conv_ends keeps it.
+  clkgen's slow PH2 edge, while every other node of the comparator stayed in reset (latch nodes at 1.2 V, decided_p and
+  decided_n at 0): nothing drove the NOR latch, and the step's solution is its other state (as in "Q flipped in one
+  step with nothing driving it" below, which 200 fF on Q and q_b did not end). With the control lines' hold the same
+  flip came 30 to 33 ns after CLK fell at +0.79 V (4 strobes) and at 0.66 V of input common mode (2) in `make
+  conv-ends` and `make icm-range` (2026-12-22 17:15 UTC, commit 4dab7be), and in the CI run of 2026-12-22 17:42 UTC
+  (commit a59801e) at tt -70 % (2), +5 % (1) and +60 % (1), failing conv_q_hold; every decision was right. Three of
+  those runs rerun alone past their flip (2026-12-22 18:25 UTC) flipped again as they were and held Q with breakpoints
+  every 5 ns from 10 to 50 ns after each CLK fall, for 3.8 to 8.7 % more Newton iterations. With such breakpoints from
+  10 to 60 ns in conv (commit 0890476), the CI run of 2026-12-22 18:33 UTC held Q through the PH2 edges, but at
+  ss_cold -70 % Q fell from 1.08 V to 0.53 V, the NOR latch's middle, 1.4 us after CLK fell, in one 267 ns step of the
+  quiet PH2, and stayed there until the next strobe. Both were taken back (commit 74c7a14), leaving the steps of the
+  CI runs in which all nine conversions held Q. Cause, not yet proved: both states and the middle of a latch solve a
+  step that long, and the solver retries a rejected step from where its last attempt left the nodes. Open
+  (q_latch_solver): the comparator or the bench must keep the latch on its rail in any step.
 - **int1's excursions included the next conversion.** conv read int1's swing and common-mode peak from the first fine
   cycle to the end of the run, 0.6 cycle after the last fine strobe, where the control has started the next
   conversion's coarse search: at -0.79 V the swing of 1153 mV was int1's first coarse trial at 2705.1 to 2707.0 us,
