@@ -51,7 +51,7 @@ HOLD_MARGIN = 0.1                               # of the supply, from either rai
 # A checkpoint is taken 2 us into every PH1: Q has been taken, the reference switches are open and the control's
 # state holds until PH1 falls. A restart's high control lines still dip for about 3 ns, until the control's outputs
 # arrive, which moved the coarse cycles' adder inputs by up to 109 uV; holding them changed every run's steps and let
-# the solver flip Q (doc/failures.md, a restart's control lines dipped), so they are not held.
+# the solver flip Q (doc/failures.md, forced restarts part the adder inputs), so they are not held.
 CHECKPOINT_PHASE = 2e-6
 JOIN = 20e-9                                    # a restarted run's events count from here, after the bridges' start
 PASSED = 1e-6                                   # a restart that runs this far beyond a stop has passed it

@@ -124,61 +124,34 @@ simulated with int1 extracted; the other blocks stay schematics throughout.
   and passed by one restart, its record agreeing with the chain's by `benches/same_record.py` (the same 138 decisions
   and estimate, adder inputs within 42.8 uV). A stop belongs to a run's history, so the forced restarts are judged
   against the CI chain (`make conv-restarts`).
-- **A restart at every checkpoint moves the integrators (open).** `make conv-restarts`' forced run (ff_hot -70 %, a
-  restart at each of 138 checkpoints, 2026-12-21 22:08 UTC, commit bb77819, int1 extracted) made all 138 decisions and
-  the estimate of the CI chain, but its adder inputs drifted to 598.5 uV apart at the last strobes (median 263 uV),
-  against R17's 50 uV. One restart at checkpoint 31, rerun against a run through it, left int1 3.2 uV and int2 2.6 uV
-  off a cycle on (4.4 and 5.1 uV the other way with a 10 ps first step), while the checkpoint itself matched exactly.
-- **A restart's control lines dipped (held, then taken back).** d_cosim's outputs read zero in the operating point
-  and until its 1 ns delay, and the bridges then ramp for 2 ns, so every high control line of a restarted run (SEL, HS,
-  RST1, RST2) dips for about 3 ns. In 40-cycle probes of ff_hot -70 % with a restart every cycle against one unbroken
-  run (2026-12-22 16:33 to 16:45 UTC, commit feb1161), the coarse strobes' adder inputs moved by up to 109 uV with
-  checkpoints 2 us into PH1, 84 uV at 6 us, 30 uV at 8 us and 56 uV at 9.2 us. A digital source ORed into each line,
-  holding the checkpoint's levels from the operating point to 1.5 ns (commit 4dab7be), kept SEL15 and RST1 at the
-  supply through a restart, cut the coarse strobes' moves to at most 2.7 uV, and the whole forced run of `make
-  conv-restarts` (2026-12-22 17:05 UTC) made all 138 decisions and the estimate of the CI chain with adder inputs at
-  most 285.4 uV apart (median 71.1 uV) against 598.5 uV. But its 1 ps gates changed every run's steps, and in the CI
-  run of that commit the solver flipped Q in three tt conversions (Q flipped by the solver, below), so it was taken
-  back (commit 74c7a14); the lines dip as before.
-- **Any other step history parts the adder inputs by hundreds of microvolts.** Three unbroken 40-cycle runs of ff_hot
-  -70 %, alike but for where the checkpoints' breakpoints fall (2, 5 and 8 us into PH1; 2026-12-22 16:45 UTC), made
-  the same 40 decisions and read adder inputs up to 38.3, 35.4 and 73.8 uV apart; in the whole conversion, the run
-  unbroken but for its three stops, with its breakpoints 3 us later (`make conv-restarts`' floor run, 2026-12-22 17:05
-  UTC, commit 4dab7be), made the CI chain's 138 decisions and estimate with adder inputs up to 468.0 uV apart (median
-  298.0 uV). The deck's step control (reltol 1e-3, trtol 7) leaves each cycle's charge a few microvolts off in a way
-  that depends on the steps taken, int1 keeps it and int2 integrates it, and with every decision the same nothing pulls
-  two runs together. R17's 50 uV over 138 strobes is thus missed by any two runs whose steps differ, with or without
-  restarts; the forced restarts with the lines held (285.4 uV) parted less than the moved breakpoints (468.0 uV). Not fixed: a tighter step
-  control would take several times a conversion's run time (the tight record took 7.4 times as long for 16 cycles);
-  pending conv_restarts.
-- **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, commit bb77819, int1 extracted): at
-  -0.79 V and +0.79 V the transistors read 112.92 and 135.80 ppm and the model 106.81 and 129.70 ppm from them, over
-  model_agreement's 100; at -0.79 V Q was not held after the strobe at 136.72 us. The -0.79 V conversion rerun
-  (`signoff sim signoff/mocza.toml conv --corner tt --at vin_frac=-0.9875`, 2026-12-22 16:35 UTC, commit feb1161) gave
-  the same figures. Its int1 swing of 1153 mV was the next conversion's first coarse trial (below). The model's
-  disagreement is not traced: the ends are the only conversions whose fine range takes the half unit (HS alone at
-  -0.79 V), and 181 uV at the input is 1.2 fC a cycle between the halves, 1.5 % of the two half units' 80 fC.
-- **Q flipped or stalled by the solver (open).** In the -0.79 V rerun, 30 ns after CLK fell at 146.484 us, Q went
-  from 0 to 0.906 V and q_b from 1.2 to 0.148 V in one accepted step of 4.64 ns (146.5099 to 146.5146 us) across
-  clkgen's slow PH2 edge, while every other node of the comparator stayed in reset (latch nodes at 1.2 V, decided_p and
-  decided_n at 0): nothing drove the NOR latch, and the step's solution is its other state (as in "Q flipped in one
-  step with nothing driving it" below, which 200 fF on Q and q_b did not end). With the control lines' hold the same
-  flip came 30 to 33 ns after CLK fell at +0.79 V (4 strobes) and at 0.66 V of input common mode (2) in `make
-  conv-ends` and `make icm-range` (2026-12-22 17:15 UTC, commit 4dab7be), and in the CI run of 2026-12-22 17:42 UTC
-  (commit a59801e) at tt -70 % (2), +5 % (1) and +60 % (1), failing conv_q_hold; every decision was right. Three of
-  those runs rerun alone past their flip (2026-12-22 18:25 UTC) flipped again as they were and held Q with breakpoints
-  every 5 ns from 10 to 50 ns after each CLK fall, for 3.8 to 8.7 % more Newton iterations. With such breakpoints from
-  10 to 60 ns in conv (commit 0890476), the CI run of 2026-12-22 18:33 UTC held Q through the PH2 edges, but at
-  ss_cold -70 % Q fell from 1.08 V to 0.53 V, the NOR latch's middle, 1.4 us after CLK fell, in one 267 ns step of the
-  quiet PH2, and stayed there until the next strobe. Both were taken back (commit 74c7a14), leaving the steps of the
-  CI runs in which all nine conversions held Q. Cause, not yet proved: both states and the middle of a latch solve a
-  step that long, and the solver retries a rejected step from where its last attempt left the nodes. Open
-  (q_latch_solver): the comparator or the bench must keep the latch on its rail in any step.
-- **int1's excursions included the next conversion.** conv read int1's swing and common-mode peak from the first fine
-  cycle to the end of the run, 0.6 cycle after the last fine strobe, where the control has started the next
-  conversion's coarse search: at -0.79 V the swing of 1153 mV was int1's first coarse trial at 2705.1 to 2707.0 us,
-  and over the fine cycles alone it is 90.6 mV, the common-mode peak 8.2 mV against 23.7 mV. Fixed: the excursions end
-  at the last fine strobe (commit 4dab7be, `tests/test_conv.py`).
+- **Forced restarts part the adder inputs (open).** `make conv-restarts` (ff_hot -70 %, a restart at each of 138
+  checkpoints, 2026-12-21 22:08 UTC, commit bb77819): all 138 decisions and the estimate of the CI chain, adder inputs
+  up to 598.5 uV apart against R17's 50. A restart's high control lines dip for about 3 ns (d_cosim's outputs read zero
+  until its 1 ns delay), which in 40-cycle probes (2026-12-22 16:33 UTC, feb1161) moved the coarse strobes by up to
+  109 uV. Holding the lines by an ORed digital source (commit 4dab7be) cut that to 2.7 uV and the forced run to 285.4
+  uV (17:05 UTC), but changed every run's steps and let the solver flip Q in CI (below): taken back (74c7a14). Cause of
+  the rest: any change of the steps parts the runs. Unbroken 40-cycle runs with breakpoints 2, 5 or 8 us into PH1
+  read up to 73.8 uV apart, and the whole conversion unbroken but for three stops, breakpoints 3 us later (the
+  target's floor run, 4dab7be), 468.0 uV from CI's, every decision and the estimate the same: the deck's step control
+  (reltol 1e-3, trtol 7) leaves each cycle a few uV off, int1 keeps it and int2 integrates it. A tighter step control
+  took 7.4 times as long (conv_tight). Pending conv_restarts.
+- **The ends of the range (open).** `make conv-ends` (2026-12-21 22:08 UTC, bb77819; -0.79 V again 2026-12-22 16:35,
+  feb1161, same figures): -0.79 V and +0.79 V read 112.92 and 135.80 ppm, the model 106.81 and 129.70 ppm from them,
+  over model_agreement's 100. Not traced: only the ends' fine ranges take the half unit, but dac_charge gives each
+  half unit's charge within 0.07 %. The -0.79 V Q-hold error is the solver's (next entry).
+- **Q flipped or stalled by the solver (open).** At -0.79 V, 30 ns after CLK fell at 146.484 us, Q went from 0 to
+  0.906 V and q_b from 1.2 to 0.148 V in one 4.64 ns step across clkgen's slow PH2 edge, every other comparator node
+  in reset: nothing drove the NOR latch. With the lines' hold the same flip came at +0.79 V (4 strobes), at 0.66 V of
+  input common mode (2; both 2026-12-22 17:15 UTC) and in the CI run of 17:42 UTC (a59801e) at tt -70 % (2), +5 % and
+  +60 % (1 each), failing conv_q_hold. Breakpoints every 5 ns from 10 to 50 ns after each CLK fall held Q in three of
+  those runs rerun alone, for 3.8 to 8.7 % more iterations; with them in conv (0890476) the CI run of 18:33 UTC held
+  the PH2 edges but left Q at 0.53 V, the latch's middle, at ss_cold -70 % after one 267 ns step in PH2. Both taken
+  back (74c7a14): main's deck is the one whose CI runs held Q. Cause not proved: a latch's two states and its middle
+  all solve so long a step, and a rejected step is retried from its last attempt's nodes. Pending q_latch_solver.
+- **int1's excursions included the next conversion.** conv read int1's swing and common-mode peak to the end of the
+  run, 0.6 cycle past the last fine strobe, into the next conversion's coarse search: the 1153 mV at -0.79 V was its
+  first coarse trial; over the fine cycles it is 90.6 mV. Fixed: the window ends at the last fine strobe (commit
+  4dab7be, `tests/test_conv.py`).
 
 ## Control testbench and flow
 

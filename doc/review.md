@@ -40,7 +40,7 @@ and the CI run that landed with them (README).
 | R11 stops on the solver's history | Closed | As W8: every conversion of conv9 and of the CI run finished, its restarts and stop times printed. |
 | R12 int1's sampled noise | Open | The noise row is still 3.89 / 4.17 uVrms (CI run); int1's redesign is the next issue. Pending (noise). |
 | R13 CI budget | Missed; recorded | README, run times: the CI run's wall time and core-minutes, and how far the conversions are from a 2-core machine. Pending ci_runtime, conv_runtime. |
-| R14 restart disturbing circuit and control | Closed | Checkpoints 2 us into PH1; the wrapper (`rtl/mocza_ctrl_cosim.sv`) holds its outputs at the checkpoint's values, replays the recorded inputs one a picosecond and takes its live pins after 10 ns of agreement. d_cosim's outputs still read zero until its 1 ns delay, so a restart's high lines dipped for about 3 ns and moved the coarse strobes' adder inputs by up to 109 uV (40-cycle probes, 2026-12-22); a digital source ORed into each line, holding the checkpoint's levels from the operating point to 1.5 ns (commit 4dab7be), cut that to at most 2.7 uV, but it changed every run's steps and the solver then flipped Q in the CI run, so it was taken back (commit 74c7a14; doc/failures.md, a restart's control lines dipped); the dip stands, in PH1 with the reference switches open; conv checks every restart's outputs and record against the checkpoint's. `tests/test_replay.py`; 0 mismatches in the 79 restarts of conv9's nine chains (88 runs; 15 of the restarts after stops, the rest at the ends of 16-cycle runs), and the same in the CI run. |
+| R14 restart disturbing circuit and control | Closed | Checkpoints 2 us into PH1; the wrapper (`rtl/mocza_ctrl_cosim.sv`) holds its outputs at the checkpoint's values, replays the recorded inputs one a picosecond and takes its live pins after 10 ns of agreement. d_cosim's outputs still read zero until its 1 ns delay, so a restart's high lines dipped for about 3 ns and moved the coarse strobes' adder inputs by up to 109 uV (40-cycle probes, 2026-12-22); a digital source ORed into each line, holding the checkpoint's levels from the operating point to 1.5 ns (commit 4dab7be), cut that to at most 2.7 uV, but it changed every run's steps and the solver then flipped Q in the CI run, so it was taken back (commit 74c7a14; doc/failures.md, forced restarts part the adder inputs); the dip stands, in PH1 with the reference switches open; conv checks every restart's outputs and record against the checkpoint's. `tests/test_replay.py`; 0 mismatches in the 79 restarts of conv9's nine chains (88 runs; 15 of the restarts after stops, the rest at the ends of 16-cycle runs), and the same in the CI run. |
 | R15 Cc and the held noise | Open | With int1's redesign (next issue). |
 | R16 restarts that loop | Closed | A repeat goes one checkpoint further back (tt +5 % in conv9: the stop at 1230.50 us came again 1.3 ns later from checkpoint 62 and passed from 61); at most three attempts a stop and thirty a conversion; a stop before the first checkpoint restarts from time zero with another first step (`tests/test_conv.py`). |
 | R17 the chain judged by its record | Open: missed by the forced restarts and by any other step history | `benches/same_record.py` judges two runs of one conversion by k, the half bit, the adder inputs up to the first differing decision and the estimates. `make conv-restarts`, ff_hot -70 % with a restart at every checkpoint against the CI chain: the same k, half bit, 138 decisions and estimate each time, adder inputs up to 598.5 uV apart (2026-12-21 22:08 UTC, commit bb77819) and, with the control lines held at restarts (taken back since), 285.4 uV (2026-12-22 17:05 UTC, commit 4dab7be), against 50. The same target's unbroken run with its breakpoints 3 us later, no restart but at its three stops, read up to 468.0 uV from the CI chain with the same decisions and estimate: the CI deck's step control leaves each cycle a few microvolts off in a way that depends on the steps taken, and int2 integrates it, so the 50 uV is missed between any two step histories (doc/failures.md). The CI chain against the same conversion broken only by its one stop: within 42.8 uV (2026-12-21). `make conv-tight` did not finish (its first 16 cycles took 2,940 s; pending conv_tight). Pending conv_restarts. |
